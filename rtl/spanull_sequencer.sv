@@ -1,0 +1,107 @@
+`timescale 1ns / 1ps
+
+module spanull_sequencer (
+  input  logic       refclk,
+  input  logic       en,
+  input  logic [3:0] acq,
+  output logic       bias_en,
+  output logic       zero,
+  output logic       reset,
+  output logic       fast,
+  output logic       park,
+  output logic       ready
+);
+
+  typedef enum logic [2:0] {
+    OFF     = 3'd0,
+    ACQUIRE = 3'd1,
+    TRACK   = 3'd2,
+    SETTLE  = 3'd3,
+    READY   = 3'd4
+  } state_t;
+
+  localparam int unsigned SETTLE_PERIODS = 16;
+
+  state_t     state, state_next;
+  logic [6:0] count, count_next;
+  logic [6:0] periods, periods_next;
+  logic [1:0] en_sync;
+  logic       run;
+
+  // en low clears every flop at once, so the channel powers down even with the
+  // reference stopped; only the release is synchronized to refclk
+  always_ff @(posedge refclk or negedge en) begin
+    if (!en) en_sync <= 2'b00;
+    else     en_sync <= {en_sync[0], 1'b1};
+  end
+
+  assign run = en_sync[1];
+
+  // state and count
+  always_comb begin
+    state_next   = state;
+    count_next   = count + 7'd1;
+    periods_next = periods;
+    case (state)
+      OFF: begin
+        count_next = 7'd0;
+        if (run) begin
+          state_next   = ACQUIRE;
+          periods_next = 7'd16 + {1'b0, acq, 2'b00};
+        end
+      end
+      ACQUIRE:
+        if (count == periods - 7'd1) begin
+          state_next = TRACK;
+          count_next = 7'd0;
+        end
+      TRACK: begin
+        state_next = SETTLE;
+        count_next = 7'd0;
+      end
+      SETTLE:
+        if (count == 7'(SETTLE_PERIODS - 1)) begin
+          state_next = READY;
+          count_next = 7'd0;
+        end
+      READY:
+        count_next = 7'd0;
+      default: begin
+        state_next = OFF;
+        count_next = 7'd0;
+      end
+    endcase
+  end
+
+  always_ff @(posedge refclk or negedge en) begin
+    if (!en) begin
+      state   <= OFF;
+      count   <= 7'd0;
+      periods <= 7'd16;
+    end else begin
+      state   <= state_next;
+      count   <= count_next;
+      periods <= periods_next;
+    end
+  end
+
+  // registered outputs, decoded from the next state so they change on the edge itself
+  always_ff @(posedge refclk or negedge en) begin
+    if (!en) begin
+      bias_en <= 1'b0;
+      zero    <= 1'b1;
+      reset   <= 1'b1;
+      fast    <= 1'b0;
+      park    <= 1'b1;
+      ready   <= 1'b0;
+    end else begin
+      bias_en <= state_next != OFF;
+      zero    <= state_next == OFF || (state_next == ACQUIRE && count_next < 7'd2);
+      reset   <= state_next == OFF || (state_next == ACQUIRE && count_next < periods_next - 7'd4);
+      fast    <= state_next == ACQUIRE;
+      park    <= state_next == OFF || state_next == ACQUIRE || state_next == TRACK;
+      ready   <= state_next == READY;
+    end
+  end
+
+endmodule
