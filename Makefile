@@ -4,7 +4,7 @@ SHELL := bash
 configs := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 rtl_sources := rtl/spanull_sequencer.sv
 
-.PHONY: all rtl sim test measure-tests dr3 clean
+.PHONY: all rtl sim test measure-tests dr3 results clean
 
 all: rtl
 
@@ -31,3 +31,7 @@ dr3: rtl
 
 clean:
 	rm -rf build
+
+# README results from the last signoff run
+results:
+	tclsh scripts/results_table.tcl

@@ -10,19 +10,17 @@ let peakfrom = tsig + 2.45e-3
 let peakto = tsig + 2.55e-3
 * a failed measure leaves its name as it was, so each starts at a value that gives no figure
 let missing = 1e30
-let readyat0 = missing
-let readyat3 = missing
+let readyat = missing
 let rest0 = missing
 let rest3 = missing
 let peak0 = missing
 let peak3 = missing
-meas tran readyat0 when v(ready0)=$&half rise=1
-meas tran readyat3 when v(ready3)=$&half rise=1
+meas tran readyat when v(ready)=$&half rise=1
 meas tran rest0 avg v(out0) from=$&restfrom to=$&tsig
 meas tran rest3 avg v(out3) from=$&restfrom to=$&tsig
 meas tran peak0 avg v(out0) from=$&peakfrom to=$&peakto
 meas tran peak3 avg v(out3) from=$&peakfrom to=$&peakto
-if readyat0 < tsig & readyat3 < tsig & rest0 < missing & rest3 < missing & peak0 < missing & peak3 < missing
+if readyat < tsig & rest0 < missing & rest3 < missing & peak0 < missing & peak3 < missing
   let amplitude0 = peak0 - rest0
   let amplitude3 = peak3 - rest3
   let change = abs(20*log10(abs(amplitude3/amplitude0)))

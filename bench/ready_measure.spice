@@ -13,7 +13,7 @@ let readyat = missing
 let settled = missing
 meas tran final avg v(out2) from=$&finalfrom to=$&tstop
 let distance = abs(v(out1) - final)
-meas tran readyat when v(ready1)=$&half rise=1
+meas tran readyat when v(ready)=$&half rise=1
 meas tran settled when distance=5e-3 cross=last
 let lastdistance = distance[length(distance)-1]
 if final < missing & readyat < finalfrom & settled < finalfrom & lastdistance < 5e-3

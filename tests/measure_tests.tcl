@@ -104,6 +104,44 @@ foreach case $cases {
         puts "FAIL  $name: $verdict"
     }
 }
+# post steps: a folder tests/cases/BENCH_post_NAME holds the files that the deck would write and
+# an expect file of "NAME VALUE TOLERANCE" lines, or "fails"
+foreach folder [lsort [glob -nocomplain -type d -directory [file join $here cases] *_post_*]] {
+    set name [file tail $folder]
+    set script [file join [file dirname $here] bench "[lindex [split $name _] 0]_post.tcl"]
+    set handle [open [file join $folder expect]]
+    set wanted [split [string trim [read $handle]] \n]
+    close $handle
+    set status [catch {exec tclsh $script $folder 2>@1} log]
+    set values [printed $log]
+    set verdict ""
+    if {$wanted eq "fails"} {
+        if {!$status} { set verdict "expected a failure, got [dict keys $values]" }
+    } elseif {$status} {
+        set verdict "the post step failed: [lindex [split $log \n] 0]"
+    } else {
+        foreach line $wanted {
+            lassign $line key value tolerance
+            if {![dict exists $values $key]} {
+                set verdict "$key was not printed"
+            } elseif {abs([lindex [dict get $values $key] 0] - $value) > $tolerance} {
+                set verdict "$key is [lindex [dict get $values $key] 0], expected $value"
+            }
+            if {$verdict ne ""} break
+        }
+    }
+    if {$verdict eq ""} {
+        incr passed
+        puts "pass  $name"
+    } elseif {$name in $misses} {
+        incr listed
+        puts "miss  $name: $verdict (listed in tests/known_misses)"
+    } else {
+        incr failed
+        puts "FAIL  $name: $verdict"
+    }
+}
+
 puts "measure: $passed passed, $failed failed"
 if {$listed} { puts "measure: $listed listed misses" }
 exit [expr {$failed > 0}]

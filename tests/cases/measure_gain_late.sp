@@ -6,8 +6,7 @@ gain measurement: a channel that is not ready before the signal gives no figure
 .csparam supply={vdd}
 bout0 out0 0 v = 0.9 + (time > {tsig} ? 0.50*sin(2*pi*100*(time-{tsig})) : 0)
 bout3 out3 0 v = 0.9 + (time > {tsig} ? 0.50*sin(2*pi*100*(time-{tsig})) : 0)
-vready0 ready0 0 pwl(0 0 0.36m 0 0.36001m 1.8)
-vready3 ready3 0 pwl(0 0 0.6m 0 0.60001m 1.8)
+vready ready 0 pwl(0 0 0.6m 0 0.60001m 1.8)
 .tran 0.5u {tsig+2.55m} 0 0.5u
 .include ../../bench/gain_measure.spice
 .end

@@ -6,8 +6,7 @@ gain measurement: a ready pin that never rises makes the run fail
 .csparam supply={vdd}
 bout0 out0 0 v = 0.9 + (time > {tsig} ? 0.50*sin(2*pi*100*(time-{tsig})) : 0)
 bout3 out3 0 v = 0.9 + (time > {tsig} ? 0.50*sin(2*pi*100*(time-{tsig})) : 0)
-vready0 ready0 0 0
-vready3 ready3 0 0
+vready ready 0 0
 .tran 0.5u {tsig+2.55m} 0 0.5u
 .include ../../bench/gain_measure.spice
 .end

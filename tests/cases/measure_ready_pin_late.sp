@@ -4,7 +4,7 @@ ready measurement: output settled at 200 us, ready pin at 500 us (en at 5 us)
 .csparam ten={ten}
 .csparam tstop={tstop}
 .csparam supply={vdd}
-vready ready1 0 pwl(0 0 500u 0 500.01u 1.8)
+vready ready 0 pwl(0 0 500u 0 500.01u 1.8)
 bout1 out1 0 v = 0.9 + (time > 50u ? 0.1*exp(-(time-50u)/50.07u) : 0.1)
 vout2 out2 0 0.9
 .tran 0.2u {tstop} 0 0.2u

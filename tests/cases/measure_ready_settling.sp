@@ -4,7 +4,7 @@ ready measurement: ready pin at 300 us, output within 5 mV from 400 us on (en at
 .csparam ten={ten}
 .csparam tstop={tstop}
 .csparam supply={vdd}
-vready ready1 0 pwl(0 0 300u 0 300.01u 1.8)
+vready ready 0 pwl(0 0 300u 0 300.01u 1.8)
 bout1 out1 0 v = 0.9 + (time > 250u ? 0.1*exp(-(time-250u)/50.07u) : 0.1)
 vout2 out2 0 0.9
 .tran 0.2u {tstop} 0 0.2u

@@ -1,0 +1,146 @@
+.subckt spanull_compensator vdd vss bias_en fast zero up un refp refn ib_comp corp corn
+
+* power-down and mode
+xmenp enb bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
+xmenn enb bias_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
+xmfsp fastb fast vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
+xmfsn fastb fast vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
+xmoffp ib_comp bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small clamp, long for low leakage
+xmoffn bn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small clamp, long for low leakage
+xmofft tn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small clamp, long for low leakage
+
+* bias mirrors
+xmpin ib_comp ib_comp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pin diode, 1 uA, long for matching
+xmpb bn ib_comp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the pin diode
+xmnb bn bn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos diode, 1 uA, unit finger of the fast tail
+
+* fast tail
+xmnf fm bn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 fingers, 2 uA
+xmsw1 fs fast fm vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long, stacked, 20 mV drop when on
+xmsw2 tailf fast fs vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ second device of the stack
+
+* track tail
+xmpt1 tp1 ib_comp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ three in series give about 12 nA
+xmpt2 tp2 ib_comp tp1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ second of the series
+xmpt3 tn ib_comp tp2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ third of the series
+xmntd tn tn vss vss sky130_fd_pr__nfet_01v8 w=22 l=2 nf=1 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ wide diode, sets the track current with the stack below
+* The 20 um nfet bin finds no operating point at ss and 0 C, so the stack is built of 10 um devices.
+xmnt1 tt1 tn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ four in series give about 30 pA, track corner 0.8 Hz
+xmnt2 tt2 tn tt1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ second of the series
+xmnt3 tt3 tn tt2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ third of the series
+xmnt4 tailt tn tt3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fourth of the series
+
+* fast core
+* Degeneration makes the quad linear to +-0.25 V at up - un. The lvt mirrors keep xf and yf above the
+* quad sources at ss, but at ff_hot they leak more than the whole track current, so their outputs are
+* cut by stacked switches in track.
+xmlf1 caf refp tailf vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow, so its source sits low enough for the tail at ss
+xmlf2 cbf refn tailf vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to mlf1
+xmqfa1 yf up sa1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ lvt, weak inversion at 1 uA under up
+xmqfa2 xf un sa2 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matched quad device
+xmqfb1 xf up sb1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matched quad device
+xmqfb2 yf un sb2 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matched quad device
+xra1 sa1 caf vss sky130_fd_pr__res_high_po w=0.69 l=196 $ 93 kOhm, sets fast tau near 20 us
+xra2 sa2 caf vss sky130_fd_pr__res_high_po w=0.69 l=196 $ matched to xra1
+xrb1 sb1 cbf vss sky130_fd_pr__res_high_po w=0.69 l=196 $ matched to xra1
+xrb2 sb2 cbf vss sky130_fd_pr__res_high_po w=0.69 l=196 $ matched to xra1
+xmpxf xf xf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt diode, long for output resistance
+xmpof pof xf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ long, sets the fast-mode loop gain with mnof
+xmpyf yf yf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to mpxf
+xmpyf2 ndf yf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to mpxf
+xmndf ndf ndf vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long nmos diode
+xmnof nof ndf vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long, sets the fast-mode loop gain with mpof
+xmsp1 psw fastb pof vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrow and long for low leakage
+xmsp2 corp fastb psw vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stacked with msp1
+xmsn1 nsw fast nof vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrow and long for low leakage
+xmsn2 corp fast nsw vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stacked with msn1
+
+* track core
+xmlt1 cat refp tailt vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, so its source sits low enough at ss
+xmlt2 cbt refn tailt vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to mlt1
+xmqta1 yt up cat vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ regular vt keeps its sources below xt and yt
+xmqta2 xt un cat vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matched quad device
+xmqtb1 xt up cbt vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matched quad device
+xmqtb2 yt un cbt vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matched quad device
+xmpxt xt xt vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ regular vt, conducts tens of pA well above its leakage
+xmpot corp xt vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to mpxt
+xmpyt yt yt vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to mpxt
+xmpyt2 ndt yt vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to mpxt
+xmndt ndt ndt vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long nmos diode
+xmnot corp ndt vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to mndt
+
+* integrator
+* Referred to vdd, as corn is, so a supply step moves corp and corn together.
+* 55 plates of 1.8 pF
+xci1 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xci2 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xci3 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xci4 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xci5 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xci6 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xci7 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xci8 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xci9 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xci10 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xci11 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xci12 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xci13 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xci14 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xci15 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xci16 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xci17 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xci18 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xci19 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xci20 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xci21 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xci22 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xci23 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xci24 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xci25 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xci26 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xci27 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xci28 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xci29 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xci30 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xci31 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xci32 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xci33 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xci34 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xci35 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xci36 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xci37 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xci38 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xci39 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xci40 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xci41 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xci42 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xci43 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xci44 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xci45 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xci46 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xci47 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xci48 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xci49 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xci50 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xci51 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xci52 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xci53 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xci54 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xci55 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xmz corp zero corn vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 7 kOhm on, settles in under 2 us
+
+* correction gate reference
+* corn sits one correction-tail drop and one correction gate drop below vdd, which centres the
+* correction pair's +-0.3 V window at every corner.
+xrrep vdd cr vss sky130_fd_pr__res_high_po w=0.69 l=1210 $ 575 kOhm, 0.58 V at 1 uA
+xmprep corn corn cr vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ quarter of the correction device at a quarter of its current
+xmnrep corn bn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of mnb, 1 uA
+xccn1 vdd corn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF decoupling
+
+* wire estimates
+cwcp corp vss 20f
+cwcn corn vss 20f
+cwup up vss 10f
+cwun un vss 10f
+
+.ends spanull_compensator

@@ -1,0 +1,99 @@
+Design failures
+===============
+
+Each entry names a failure met while the channel was built, its cause and its fix.
+
+Bias block
+----------
+
+Start-up seen through trapezoidal integration
+   The startup testbench showed the bias current creeping to 0.86 uA and then jumping at a source
+   breakpoint, which read as a 5 us settling time. The trapezoidal method rang on the start-up
+   node. The testbench now integrates with Gear's method.
+
+Divider switch leakage
+   One shared W = 20 um, L = 0.15 um switch under the dividers leaked 320 nA at ff_hot. Separate
+   W = 2 um, L = 0.35 um switches, with the reference attenuator fed from a kit buffer, bring the
+   block to 1 nA in power-down.
+
+Output buffer
+-------------
+
+Class-AB stack without headroom
+   The regular-Vt replica stacks of the class-AB output left their current sources under 0.1 V at
+   ss_cold and 1.62 V. The output devices and their replicas are lvt, and the replicas run at a
+   lower current density.
+
+Leakage of the lvt output stage
+   The lvt output PMOS leaked 170 nA in power-down, and clamping its gate opened a 54 nA path
+   through the floating PMOS. A regular-Vt header (W = 28 um, L = 0.35 um) replaces the clamp and
+   the stage leaks 0.24 nA.
+
+Buffer offset over budget
+   The first cut showed 1.2 mV of input offset one sigma, set by the high-gm fold current sources.
+   Long fold sources (L = 8 um) with their own reference, a W = 5 um, L = 20 um bottom mirror and a
+   larger input pair bring it to 0.42 mV over twelve tt_mm samples.
+
+Multiplier and compensator
+--------------------------
+
+Mirror ratios off by up to 25 %
+   Mirrors built from diodes of another width missed their ratios, because the narrow-width shift
+   of Vt in the kit is large. Every ratio is now made of equal-width fingers.
+
+Signal pair squeezed by the quad's body effect
+   With standard-Vt quad devices the signal pair kept only 0.13 V of Vds at ss_cold. The quad is
+   lvt.
+
+Track loop lost to lvt leakage
+   At ff_hot the lvt PMOS output mirrors leaked more than the whole track current, and the track
+   loop gain fell to 0.04. The compensator now has a separate regular-Vt track core, and the fast
+   core's outputs are cut by stacked switches in track.
+
+No operating point for a 20 um long device
+   An nfet of W = 0.42 um and L = 20 um found no operating point at ss and 0 C (a model bin
+   problem). Four 10 um devices in series replace it.
+
+Degeneration off by a factor of two
+   The first sizing of the fast core's degeneration took 2R where the differential current sees R.
+   It was corrected, and the output devices were lengthened to L = 8 um to raise the fast loop
+   gain, which brought the null residual from 0.45 mV to below 0.25 mV.
+
+Power-down path through the low-pass
+   In power-down vdd reached the buffer's input network through the loads and the low-pass arms and
+   drew 1.7 uA at ff_hot. A PMOS switch above the loads opens that path.
+
+Load drop above the plan
+   The kit's weak-inversion gm/Id peaks near 25 (n near 1.55, not 1.4), and the low-pass arms into
+   the buffer's 2 MOhm inputs cost 9 % of gain. The load drop is 0.58 V rather than 0.45 V, which
+   brings the loaded conversion gain to 7.47 at tt.
+
+Sequencer testbench
+-------------------
+
+One co-simulation of the logic per run
+   A second sequencer in one ngspice run, under Icarus or Verilator, failed: the second Icarus
+   instance saw no ports, and two Verilator instances crashed ngspice. Testbenches with two channels
+   now drive both analog channels from one sequencer, through the spanull_analog level of the
+   channel netlist.
+
+Double count on every reference edge
+   The sequencer ran through its states at twice the rate. The adc_bridge that brings refclk into
+   the logic had an unknown band between its two thresholds, and 0 to x followed by x to 1 gives
+   two rising edges in Verilog. The bridge now has a single threshold at vdd/2.
+
+Port order of the logic
+   The acq code read back reversed, because d_cosim lists the bits of a vector port most
+   significant first. The bridge lists acq3 to acq0.
+
+Measurements
+------------
+
+Figures printed after a failed measure
+   A known-answer test with a ready pin that never rises still printed an amplitude: a failed
+   meas leaves its name undefined and the comparison after it read as true. Every measured value
+   now starts at a sentinel that gives no figure.
+
+Supply level shadowed by the vdd node
+   In decks with a node named vdd, a control-language vector called vdd is that node's voltage, not
+   the parameter. The measurements take the supply from a parameter named supply.

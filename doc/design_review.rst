@@ -1,0 +1,108 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and were given only the
+specification and the plan. They worked concrete cases by hand and reported the faults that they could
+show. A second reading of the plan against the specification added three more cases (S1 to S3). The
+plan was fixed for every case that held. Each case keeps a test or a run, and the last column says
+whether it exists now or comes with a later part.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR1
+     - The carrier moves both electrodes in common mode by Vc Cs / (Cs + Cf + Cp + Cin), 0.30 V at
+       Cp = 0 and 0.14 V at 3 pF, so the charge seen by dC, 2 dC (Vc - Vx), differs by 2.4 dB
+       between the two Cp values.
+     - serious
+     - Input common-mode feedback in the front end holds (sp + sn)/2 with a loop gain of 10 or more
+       at 100 kHz, so Vx stays under 0.03 V.
+     - Now: gain bench (cp_change_db at every corner) and frontend_loop (vx_mv at Cp = 0).
+   * - DR2
+     - The same swing times an imbalance of Cf, Cin or Cp is a differential error at carrier phase
+       that the loop cannot null (0.1 % of Cf gives 4.7 mV at the output).
+     - serious
+     - DR1's feedback cuts it tenfold. Cf mismatch is budgeted at 0.9 mV one sigma, and the datasheet
+       will state the output shift per fF of Cp imbalance.
+     - Later: make targets for the channel with the carrier on over 10 mismatch samples and for Cp
+       of 3.00 against 3.03 pF.
+   * - DR3
+     - With the reference held static the closed loop forces up - un to the compensator's own
+       offset, so a DC bench reports about -2 Vos of the compensator and hides the load mismatch.
+     - serious
+     - The offset bench solves four operating points a sample: closed loop at each reference
+       polarity, correction held at their mean, open loop at each polarity, mean output.
+     - Now: offset bench; make dr3 (+1 % on one multiplier load in a copy).
+   * - DR4
+     - The planned gain chain reached 0.37 V at 20 fF, short of both amplitude rows.
+     - serious
+     - Cf = 1.0 pF, loads carry only the signal tail, reference of +-0.2 V, buffer gain 2.1.
+     - Now: gain bench amplitude_v at every corner.
+   * - DR5
+     - With the reference fully switched, the injected offsets give only 2.2 mV at the output with
+       the loop dead, so an output-offset row cannot catch a dead compensator.
+     - serious
+     - The null row measures the imbalance left at the signal input, 20 mV with the loop dead.
+     - Now: null bench; planted fault with the compensator's output pair swapped.
+   * - DR6
+     - At ss_cold and 1.62 V a common mode of 0.6 V starves the multiplier tail, and standard PMOS
+       and T-switches have no room.
+     - serious
+     - NMOS front-end input at vocm near 0.8 V shared with the multiplier, lvt devices in tight
+       stacks and in the carrier gate.
+     - Now: every channel bench at ss_cold; block operating points in the design notes.
+   * - DR7
+     - A subthreshold compensator is linear to only about +-73 mV, so fast acquisition slews, and an
+       integrator left near a rail after a long power-down needs about 400 us.
+     - serious
+     - zero holds the integrator for the first two periods, and the compensator is linear to
+       +-0.25 V in fast mode.
+     - Now: null and ready benches at ss_cold. Later: make target at ff_hot with corp preset to vdd.
+   * - DR8
+     - With a bias ratio of 5000 either the fast tau or the track corner misses, and the off leakage
+       of the fast branch rivals the track current at ff_hot.
+     - serious
+     - C_int near 100 pF, kc = 0.1, track near 0.2 nA and fast near 2 uA, fast branch cut by a
+       stacked long switch.
+     - Now: comp_loop (track corner and fast branch leakage at every corner).
+   * - DR9
+     - .noise at a static reference passes the signal pair's flicker noise to the output and reads
+       7 to 14 aF for a circuit whose chopped noise is about 3.5 aF.
+     - serious
+     - Refer the multiplier like the front end (both sidebands at the carrier), no baseband noise
+       from devices ahead of the quad, and a factor of the square root of pi^2/8.
+     - Now: noise bench. Later: transient with a 1 mV tone at a signal-pair gate.
+   * - DR10
+     - Sequencer codes N = 8 (acq + 1) gave 80 us of acquisition at acq = 0 and missed 1 ms from
+       acq = 10, and flops started unknown with en high at power-up.
+     - moderate
+     - N = 16 + 4 acq, acq latched at enable, en synchronized, unused states to off.
+     - Later: sequencer bench at acq 0, 1, 9, 10 and 15, and the reset test in Icarus.
+   * - S1
+     - Mismatch of the two input common-mode capacitors injects charge at carrier phase that the
+       loop cannot remove, about 20 mV at the output one sigma by the plan's own scaling.
+     - serious
+     - Open.
+     - Open.
+   * - S2
+     - With en synchronized to refclk, a host that drops en and stops the reference together
+       leaves the channel powered, and flops can start in a state with bias_en high.
+     - serious
+     - en low clears every sequencer flop at once and only its release is synchronized.
+     - Now: supply bench measures power-down with the carrier and reference running and again
+       after both stop.
+   * - S3
+     - A signed gain change passes a row that has only a maximum however far the gain falls.
+     - moderate
+     - cp_change_db is an absolute value in dB.
+     - Now: measurement tests with unequal amplitudes in both orders. Later: gain_error_db of the
+       model is defined the same way.
