@@ -1,5 +1,8 @@
-* closed loop at each reference polarity, correction held at the mean of the two,
-* open loop at each polarity, and the mean output less vdd/2
+* closed loop at each reference polarity, correction held at the mean of the two, open loop at
+* each polarity, and the mean output less vdd/2; then, with the carrier on the proof mass and
+* dC = 0, the front end's output in phase with the carrier, taken to the output through the
+* demodulated gain (2/pi times the static gain), because calibration runs with the mass parked
+* and cannot remove it
 
 .control
 set num_threads=1
@@ -24,7 +27,23 @@ alterparam refhigh=0
 reset
 op
 let output = v(out)
-let offset = 1000*(($outhigh + output)/2 - supply/2)
+let dcoffset = 1000*(($outhigh + output)/2 - supply/2)
+set dcoffset = $&dcoffset
+
+alterparam refhigh=1
+alterparam parked=0
+reset
+ac lin 1 100k 100k
+let inphase = real(v(feoutp) - v(feoutn))
+set inphase = $&inphase
+alter vcarrier acmag = 0
+alter vnin acmag = 1
+ac lin 1 100 100
+let staticgain = real(v(out))
+let carrieroffset = 1000*2/pi*staticgain*$inphase
+let offset = $dcoffset + carrieroffset
 echo "offset_mv = $&offset"
+echo "dc_offset_mv = $dcoffset"
+echo "carrier_offset_mv = $&carrieroffset"
 echo "correction_v = $hold"
 .endc

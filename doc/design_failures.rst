@@ -34,6 +34,48 @@ Buffer offset over budget
    Long fold sources (L = 8 um) with their own reference, a W = 5 um, L = 20 um bottom mirror and a
    larger input pair bring it to 0.42 mV over twelve tt_mm samples.
 
+Front end
+---------
+
+Mirror ratios from unequal geometry
+   Mirrors with unequal widths or with several fingers were 14 to 37 % off their ratio, from the
+   model's binning. Every front-end mirror is made of copies of one unit geometry.
+
+Electrode level left floating
+   A standard-Vt pseudo-resistor at Vgs = 0 carries about 1e-17 A, so the electrodes' DC level was
+   undefined (sp at 0.57 V with the outputs at 1.36 V). A plain lvt one spans 6e-13 to 7e-9 S over
+   the corners and lost to junction leakage at ss_cold. The pseudo-resistors are lvt PMOS whose
+   gates follow a replica diode on the outputs, about 1 GOhm at every corner.
+
+Flicker noise of the input pair
+   A standard NMOS input pair gave 46 nV/rtHz at 100 kHz, nearly all flicker noise. The pair and
+   the sinks are lvt (about four times less flicker voltage), and the sinks are long.
+
+Input common-mode reference at vmid
+   With sp and sn at vocm, a reference at vmid left the common-mode amplifier's weak-inversion
+   units at unequal currents. The reference is vocm.
+
+Output CMFB margin
+   The output common-mode loop had 43 to 50 degrees, from a slow pole at the CMFB diode. The
+   steered devices and the diode are shortened to L = 1 um, with an lvt sense pair.
+
+Pseudo-resistor that blocked both ways
+   With gate and well on the middle node, the hold chain of the common-mode amplifier blocked in
+   both directions and stayed stuck after power-up. It is diode-connected with the well on the
+   outer node, and a switch closes it during acquisition.
+
+Hold switch junctions
+   A transmission gate to the rails put junctions at vdd and vss that outweighed the hold chain. A
+   single PMOS with its well on the amplifier output replaces it.
+
+Hold chain too conductive at ff_hot
+   An lvt hold chain let the input common-mode loop gain peak near 100 kHz at ff_hot. The chain is
+   standard-Vt.
+
+Long NMOS outside the model check
+   An nfet_01v8 of L = 20 um fails the ss model check (negative Pclm). Three devices of L = 15 um
+   in series replace it.
+
 Multiplier and compensator
 --------------------------
 
@@ -97,3 +139,21 @@ Figures printed after a failed measure
 Supply level shadowed by the vdd node
    In decks with a node named vdd, a control-language vector called vdd is that node's voltage, not
    the parameter. The measurements take the supply from a parameter named supply.
+
+Sensor charge lost under a tight tolerance
+   The gain testbench read 22 mV at 20 fF although a step of dC gave 0.50 V. With reltol = 1e-4 the
+   sensor's ddt() term drifted after about 1 ms, and the front end saw a false charge that pushed
+   the multiplier's loads out of range. A fixed imbalance in real capacitors ran clean under the
+   same tolerance. The sensor now builds dC dv/dt and v d(dC)/dt from currents into sense
+   capacitors, which the simulator integrates like any other capacitor.
+
+Sensor charge invisible to .ac
+   The noise testbench read a front-end gain of 2e4 V/F instead of about 2e12, because the moving
+   part of the sensor is a behavioural source with no small-signal part at dC = 0. The sensor takes
+   a fixed imbalance for small-signal runs as a parameter of its capacitors.
+
+Baseband noise of devices ahead of the quad
+   The first noise estimate read 27 aF, because a static reference passes the front end's
+   pseudo-resistors, the compensator and the bias core that feeds it straight to the output. In
+   operation the quad moves their noise to the carrier. The baseband term counts the multiplier's
+   loads and low-pass resistors and the buffer, and reads 1.1 aF at tt.

@@ -41,7 +41,9 @@ Findings
      - serious
      - The offset bench solves four operating points a sample: closed loop at each reference
        polarity, correction held at their mean, open loop at each polarity, mean output.
-     - Now: offset bench; make dr3 (+1 % on one multiplier load in a copy).
+     - Now: offset bench; make dr3 (+1 % on one multiplier load in a copy). That run at tt with no
+       mismatch moved offset_mv from -1.10 to -14.49 mV, a shift of -13.4 mV. The plan's 9 mV assumed
+       a load drop of 0.45 V; the built drop is 0.58 V, which scales it to about 12 mV.
    * - DR4
      - The planned gain chain reached 0.37 V at 20 fF, short of both amplitude rows.
      - serious
@@ -88,11 +90,16 @@ Findings
      - N = 16 + 4 acq, acq latched at enable, en synchronized, unused states to off.
      - Later: sequencer bench at acq 0, 1, 9, 10 and 15, and the reset test in Icarus.
    * - S1
-     - Mismatch of the two input common-mode capacitors injects charge at carrier phase that the
-       loop cannot remove, about 20 mV at the output one sigma by the plan's own scaling.
+     - Mismatch of the two input common-mode capacitors injects charge at carrier phase that
+       calibration, with the mass parked, cannot remove. By the plan's scaling it is about 20 mV at
+       the output one sigma. The kit's MIM mismatch model gives about 0.37 fF one sigma on the
+       1.5 pF pair rather than 2.3 fF, so the term is smaller, but it holds: four tt samples gave
+       carrier-on errors of -0.2 to +5.5 mV together with the other capacitor mismatches.
      - serious
-     - Open.
-     - Open.
+     - The offset bench adds each sample's carrier-on error (.ac at 100 kHz with dC = 0, the
+       in-phase front-end output through 2/pi times the static gain) to offset_mv, so the row sees
+       it. Exchanging the two capacitors every carrier period is not built.
+     - Now: offset bench, carrier_offset_mv of each sample.
    * - S2
      - With en synchronized to refclk, a host that drops en and stops the reference together
        leaves the channel powered, and flops can start in a state with bias_en high.
