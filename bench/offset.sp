@@ -9,6 +9,8 @@ offset: output offset after calibration, four operating points of the loop and t
 .include sensor.spice
 
 .param vdd=1.8 refhigh=1 closed=1 hold=0 parked=1
+* the figure is a fraction of a millivolt, so the tolerance is ten times tighter than the default
+.option reltol=1e-4
 .csparam supply={vdd}
 
 vdd vdd 0 {vdd}

@@ -1,0 +1,105 @@
+Testbenches
+===========
+
+Every testbench is a plain ngspice deck in ``bench/`` that ``signoff`` runs at the corners of the
+specification (tt, ss_cold, ff_hot), with mismatch samples where a row asks for them. A deck prints
+its figures as ``name = number``. The measurement of each channel testbench sits in an included
+``*_measure.spice`` file, so that the known-answer cases in ``tests/cases`` run the same lines on
+waveforms with a known answer. Every measured value starts at a sentinel, and a deck whose circuit
+never becomes ready, or whose measure finds nothing, prints no figure.
+
+Stimulus
+--------
+
+The sensor (``bench/sensor.spice``) is Cs1 = 1 pF + dC and Cs2 = 1 pF - dC with Cp from each
+electrode to vss. The moving part is a current dC dv/dt + v d(dC)/dt built from currents into
+sense capacitors. A small-signal analysis sees a fixed imbalance given as a parameter. The carrier
+is 0.8 V peak about vdd/2 at 100 kHz through 50 Ohm, and ``ref`` is a 0 to vdd square with 5 ns
+edges through 50 Ohm that rises where the carrier rises through mid-supply. The output is loaded
+with 10 kOhm to an ideal mid-supply and 20 pF.
+
+ngspice holds one co-simulation of the sequencer per run, so the two testbenches with two channels
+(gain and ready) drive both analog channels (``spanull_analog``) from one sequencer.
+
+Channel testbenches
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 56 30
+
+   * - Testbench
+     - Circuit and measurement
+     - Figures
+   * - gain
+     - Two channels at Cp = 0 and 3 pF from enable (acq = 0). 20 fF at 100 Hz starts at
+       0.45 ms, after ready. The amplitude is the output at the first peak less the level before
+       the signal, each averaged over ten carrier periods.
+     - amplitude_v (each Cp), cp_change_db (absolute)
+   * - null
+     - The channel wired block by block, with +20 mV in series with one signal-pair gate and
+       -20 mV on the multiplier's refp. After ready, the reference-synchronous part of up - un over
+       ten periods, divided by the gain that a 2 mV step of the injected offset shows.
+     - residual_mv
+   * - ready
+     - Two channels from enable (acq = 3): one sees 20 fF at 10 Hz while the proof mass is parked,
+       the other none. The later of the ready pin and the last time the first output lies 5 mV or
+       more from the clean channel's final value.
+     - ready_us
+   * - offset
+     - Bias, front end, multiplier, compensator and buffer with a static reference: closed loop at
+       each polarity, correction held at their mean, open loop at each polarity, mean output less
+       vdd/2. Added to it is the carrier-on error: the front end's output in phase with the carrier
+       at dC = 0, through 2/pi times the static gain.
+     - offset_mv (30 samples)
+   * - noise
+     - .noise of the chain at Cp = 3 pF with a static reference. Both sidebands of the carrier at
+       the multiplier input times the square root of pi^2/8, over the front end's gain, plus the
+       baseband noise of the multiplier's loads and low-pass resistors and of the buffer over the
+       whole gain (``bench/noise_post.tcl``). An estimate, because ngspice has no periodic noise
+       analysis.
+     - noise_af
+   * - supply
+     - The channel in power-down with carrier and reference running, active after ready (acq = 0),
+       and in power-down again after en, carrier and reference stop together.
+     - powerdown_ua (twice), active_ua
+
+Block testbenches
+-----------------
+
+The loops of the front end and of the buffer close inside their cells, so no wire of the cell's
+ports can carry a series inductor or a Middlebrook probe. The front-end testbenches open the loop at
+the input plate of each feedback capacitor: a kit capacitor of the same size, driven with
+sp - outn plus the test signal, cancels the internal capacitor's current and replaces it, so both
+ends keep their real loads. The input common-mode loop is opened the same way at its injection
+capacitors, and the output CMFB loop is read from a source in series with vocm as T = H/(1 - H). The
+buffer's loop gain comes from Blackman's formula, T = Zopen/Zclosed - 1 at the output, with Zopen
+from a copy whose inverting node is held at AC ground. A scratch copy with a real break at the input
+pair's gate gave 71.4 degrees against the testbench's 73.6 degrees at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 54 30
+
+   * - Testbench
+     - Circuit
+     - Figures
+   * - frontend_loop
+     - Bias, front end with the sensor at Cp = 0 and 3 pF, multiplier and compensator as its load.
+     - phase_margin_deg (worse of the two Cp), vx_mv
+   * - frontend_cmfb
+     - The same, output CMFB and input common-mode loops.
+     - phase_margin_deg (each loop)
+   * - comp_loop
+     - Bias, multiplier and compensator, loop opened at the correction gate by a series source,
+       at each static reference polarity, fast and track.
+     - phase_margin_deg, hp_corner_hz, fast_tau_us, fast_leak_ratio
+   * - buffer_loop
+     - Bias and buffer into 10 kOhm and 20 pF.
+     - phase_margin_deg
+   * - swing
+     - The buffer overdriven both ways at 1.62 V into 10 kOhm and 20 pF.
+     - top_mv, bottom_mv
+   * - startup
+     - The bias block with an enable ramp and with a supply ramp.
+     - bias_settle_us (each case)
