@@ -29,7 +29,12 @@ xseq vdd 0 refclk en vdd vdd 0 0 bias_en zero reset fast park ready spanull_sequ
 rcar1 carsrc car1 50
 x1 vdd 0 refclk bias_en zero reset fast park car1 pm1 sp1 sn1 out1 spanull_analog
 xs1 pm1 sp1 sn1 dcin1 0 spanull_sensor cp=0
-bsig dcin1 0 v = v(park) > {vdd/2} ? 20*sin(2*pi*10*time) : 0
+* the motion fades with a 0.5 us time constant once the carrier returns, because a jump of dC in
+* one time step rings in the sensor's sense capacitor and leaves a false charge
+bparkcopy parkcopy 0 v = v(park)
+rparkfade parkcopy parkfade 500
+cparkfade parkfade 0 1n
+bsig dcin1 0 v = 20*sin(2*pi*10*time)*v(parkfade)/{vdd}
 rl1 out1 midbench 10k
 cl1 out1 0 20p
 

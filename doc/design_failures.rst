@@ -140,6 +140,19 @@ Supply level shadowed by the vdd node
    In decks with a node named vdd, a control-language vector called vdd is that node's voltage, not
    the parameter. The measurements take the supply from a parameter named supply.
 
+Hand runs without the kit's compatibility mode
+   Hand runs of the channel read 0.557 V at 20 fF where the gain testbench read 0.496 V. The hand
+   runs had no start-up file, and the kit's models expect ngspice's HSPICE compatibility mode
+   (ngbehavior=hsa), which the kit's own start-up file and signoff both set. The front end gave the
+   same output in both modes, so the difference lies after it. make sim and make dr3 now write the
+   same start-up file, and every figure in the documents comes from runs in that mode.
+
+Sensor step at the carrier's return
+   At ss_cold the ready testbench's moving channel kept a carrier-rate ripple of +-6 mV, and the
+   front end's differential output jumped by -10 mV when the carrier returned. The stimulus stepped
+   dC from 0.4 fF to zero in one time step, which rang in the sensor's 1 fF rate-sense capacitor
+   and left a false charge. The motion now fades with a 0.5 us time constant once park falls.
+
 Sensor charge lost under a tight tolerance
    The gain testbench read 22 mV at 20 fF although a step of dC gave 0.50 V. With reltol = 1e-4 the
    sensor's ddt() term drifted after about 1 ms, and the front end saw a false charge that pushed

@@ -42,8 +42,8 @@ Findings
      - The offset bench solves four operating points a sample: closed loop at each reference
        polarity, correction held at their mean, open loop at each polarity, mean output.
      - Now: offset bench; make dr3 (+1 % on one multiplier load in a copy). That run at tt with no
-       mismatch moved offset_mv from -1.10 to -14.49 mV, a shift of -13.4 mV. The plan's 9 mV assumed
-       a load drop of 0.45 V; the built drop is 0.58 V, which scales it to about 12 mV.
+       mismatch moved offset_mv from -1.07 to -11.61 mV, a shift of -10.5 mV against the plan's
+       9 mV, which assumed a load drop of 0.45 V where the built drop is 0.58 V.
    * - DR4
      - The planned gain chain reached 0.37 V at 20 fF, short of both amplitude rows.
      - serious
@@ -93,12 +93,13 @@ Findings
      - Mismatch of the two input common-mode capacitors injects charge at carrier phase that
        calibration, with the mass parked, cannot remove. By the plan's scaling it is about 20 mV at
        the output one sigma. The kit's MIM mismatch model gives about 0.37 fF one sigma on the
-       1.5 pF pair rather than 2.3 fF, so the term is smaller, but it holds: four tt samples gave
-       carrier-on errors of -0.2 to +5.5 mV together with the other capacitor mismatches.
+       1.5 pF pair rather than 2.3 fF, so the term is smaller, but it holds: over 30 samples the
+       carrier-on error has a sigma near 3 mV at every corner, as large as all the DC terms together.
      - serious
      - The offset bench adds each sample's carrier-on error (.ac at 100 kHz with dC = 0, the
        in-phase front-end output through 2/pi times the static gain) to offset_mv, so the row sees
-       it. Exchanging the two capacitors every carrier period is not built.
+       it. The circuit fix (exchanging the pair every carrier period, or a larger pair) is not built,
+       and the offset row misses at ff_hot (16.8 mV against 15 mV), listed as open.
      - Now: offset bench, carrier_offset_mv of each sample.
    * - S2
      - With en synchronized to refclk, a host that drops en and stops the reference together

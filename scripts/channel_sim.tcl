@@ -53,6 +53,12 @@ set handle [open [file join $folder channel.sp] w]
 puts $handle $deck
 close $handle
 
+# the kit's models expect HSPICE compatibility, as its own start-up file sets
+set handle [open [file join $folder .spiceinit] w]
+puts $handle "set ngbehavior=hsa\nset num_threads=1"
+close $handle
+set env(SPICE_USERINIT_DIR) $folder
+
 cd $folder
 exec ngspice -b channel.sp > channel.log 2>@1
 if {[regexp -line -nocase {^\s*(error|fatal)\M.*$} [exec cat channel.log] line]} {

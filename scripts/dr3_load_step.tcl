@@ -21,6 +21,13 @@ proc offset_of {copy} {
     return $value
 }
 
+# the kit's models expect HSPICE compatibility, as its own start-up file sets
+file mkdir $folder
+set handle [open [file join $folder .spiceinit] w]
+puts $handle "set ngbehavior=hsa\nset num_threads=1"
+close $handle
+set env(SPICE_USERINIT_DIR) $folder
+
 foreach copy {nominal load_plus_1pct} {
     file mkdir [file join $folder $copy]
     file copy [file join $root cells] [file join $root bench] [file join $folder $copy]
