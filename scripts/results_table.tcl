@@ -29,7 +29,7 @@ if {$netlists ne "schematic"} { error "figures from netlists other than the sche
 set stamp [file mtime [file join $folder report.json]]
 set date [clock format $stamp -format "%Y-%m-%d %H:%M UTC" -gmt 1]
 set commit [string trim [exec git -C $root rev-parse --short HEAD]]
-set dirty [expr {[string trim [exec git -C $root status --porcelain --untracked-files=no]] ne "" ? " with uncommitted changes" : ""}]
+set dirty [expr {[string trim [exec git -C $root status --porcelain --untracked-files=no -- cells bench rtl signoff tests Makefile]] ne "" ? " with uncommitted changes to its sources" : ""}]
 
 set lines [list "From \`signoff run signoff/spanull.toml\` at commit $commit$dirty, $date. Verdict: $verdict." ""]
 set rows [lrange [split [string trim $table] \n] 2 end]

@@ -47,6 +47,20 @@ proc printed {log} {
 set passed 0
 set failed 0
 set listed 0
+
+proc tally {name verdict} {
+    global passed failed listed misses
+    if {$verdict eq ""} {
+        incr passed
+        puts "pass  $name"
+    } elseif {$name in $misses} {
+        incr listed
+        puts "miss  $name: $verdict (listed in tests/known_misses)"
+    } else {
+        incr failed
+        puts "FAIL  $name: $verdict"
+    }
+}
 foreach case $cases {
     set name [file rootname [file tail $case]]
     set wanted [expectations $case]
@@ -93,16 +107,7 @@ foreach case $cases {
             if {$verdict ne ""} break
         }
     }
-    if {$verdict eq ""} {
-        incr passed
-        puts "pass  $name"
-    } elseif {$name in $misses} {
-        incr listed
-        puts "miss  $name: $verdict (listed in tests/known_misses)"
-    } else {
-        incr failed
-        puts "FAIL  $name: $verdict"
-    }
+    tally $name $verdict
 }
 # post steps: a folder tests/cases/BENCH_post_NAME holds the files that the deck would write and
 # an expect file of "NAME VALUE TOLERANCE" lines, or "fails"
@@ -130,16 +135,7 @@ foreach folder [lsort [glob -nocomplain -type d -directory [file join $here case
             if {$verdict ne ""} break
         }
     }
-    if {$verdict eq ""} {
-        incr passed
-        puts "pass  $name"
-    } elseif {$name in $misses} {
-        incr listed
-        puts "miss  $name: $verdict (listed in tests/known_misses)"
-    } else {
-        incr failed
-        puts "FAIL  $name: $verdict"
-    }
+    tally $name $verdict
 }
 
 puts "measure: $passed passed, $failed failed"

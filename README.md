@@ -29,8 +29,44 @@ in `doc/`.
 ## Results
 
 <!-- results begin -->
-No sign-off run has been recorded yet.
+From `signoff run signoff/spanull.toml` at commit 5c64e9d, 2026-12-20 20:23 UTC. Verdict: OPEN.
+
+| Row | Limit | Worst | Unit | Where | Status |
+|---|---|---|---|---|---|
+| Gain change between Cp of 0 and 3 pF, whole channel with the extracted core | at most 1 | 0.045015 | dB | ff_hot | met on the schematic |
+| Output offset from mid-supply after calibration, mean plus three sigma over mismatch | at least -15, at most 15 | 16.814 | mV | ff_hot, 3sigma of 30 samples | missed on the schematic |
+| Enable to ready, +-20 fF at 10 Hz until the carrier is restored, output within 5 mV of final | at most 1000 | 475 | us | tt | met on the schematic |
+| Equivalent input noise over 10 Hz to 1 kHz, Cp = 3 pF (estimate from .noise) | at most 10 | 5.5396 | aF | ss_cold | met on the schematic |
+| Buffer output headroom to the upper rail into 10 kOhm and 20 pF at 1.62 V | at most 200 | 37.813 | mV | ss_cold vdd=1.62 | met on the schematic |
+| Buffer output headroom to the lower rail into 10 kOhm and 20 pF at 1.62 V | at most 200 | 9.4005 | mV | ff_hot vdd=1.62 | met on the schematic |
+| Active supply current | at most 440 | 262.99 | uA | tt | met on the schematic |
+| Power-down supply current | at most 2 | 0.068711 | uA | ff_hot | met on the schematic |
+| Enable to ready, stretch goal | at most 500 | 475 | us | tt | met on the schematic (stretch) |
+| Equivalent input noise, stretch goal | at most 5 | 5.5396 | aF | ss_cold | missed on the schematic (stretch) |
+| Output amplitude at 20 fF and 100 Hz, Cp of 0 and 3 pF, typical corner | at least 0.45, at most 0.55 | 0.49404 | V | tt | met on the schematic |
+| Output amplitude at 20 fF and 100 Hz, Cp of 0 and 3 pF | at least 0.4, at most 0.6 | 0.59106 | V | ff_hot | met on the schematic |
+| Imbalance left at the multiplier signal input after calibration, with +20 mV injected there and -20 mV on its reference | at least -1, at most 1 | -0.20212 | mV | ff_hot | met on the schematic |
+| Lower -3 dB edge of the output (model) | at most 10 |  | Hz |  | not measured |
+| Upper -3 dB edge of the output (model) | at least 1000 |  | Hz |  | not measured |
+| High-pass corner of the compensation loop in track mode | at most 2 | 1.0545 | Hz | ff_hot | met on the schematic |
+| Phase margin of the charge amplifier loop, Cp of 0 and 3 pF | at least 45 | 75.179 | deg | ss_cold | met on the schematic |
+| Phase margin of the front-end output and input common-mode loops | at least 45 | 59.612 | deg | ff_hot | met on the schematic |
+| Phase margin of the offset compensation loop, fast-acquire and track | at least 45 | 84.021 | deg | ss_cold | met on the schematic |
+| Phase margin of the output buffer with 10 kOhm and 20 pF | at least 45 | 71.282 | deg | ff_hot | met on the schematic |
+| Enable to bias current within 5% of final, constant-gm bias with start-up | at most 20 | 2.0718 | us | ss_cold | met on the schematic |
+| Demodulated gain at 100 Hz, model against transistors | at most 0.5 |  | dB |  | not measured |
+| Self-checking sequencer bench around the channel model, failures | at most 0 |  |  |  | not measured |
+| Sequencer outputs unknown after reset, in Icarus | at most 0 |  |  |  | not measured |
+| Routing, DRC and antenna violations of the sequencer through the stock OpenROAD flow | at most 0 |  |  |  | not measured |
+| Worst setup and hold slack of the sequencer at the slow and fast corners with 5% derate | at least 0 |  | ns |  | not measured |
+
+Every figure comes from the schematic netlists (hand-written SPICE with estimated wire loads); no block is drawn yet. Open items are listed in `signoff/pending`.
 <!-- results end -->
+
+![Channel output at typical](doc/channel_output.png)
+
+The plot shows the output at typical from enable through 20 fF at 100 Hz (acq = 3). It was written
+by `make sim` on the sources of commit 5c64e9d.
 
 ## Set-up
 
@@ -43,3 +79,6 @@ off. A run that ends in SIGNOFF OPEN has failures that all stand in `signoff/pen
 make test     # builds the sequencer, runs the measurement tests and signoff run on every configuration
 make sim      # the channel at typical through 20 fF at 100 Hz, plotted to doc/channel_output.png
 ```
+
+`make sim` also needs gnuplot (the Debian package gnuplot-nox). `make dr3` repeats the design
+review's load-mismatch check, and `make results` rewrites the table above from the last sign-off run.
