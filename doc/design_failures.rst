@@ -107,8 +107,8 @@ Power-down path through the low-pass
 
 Load drop above the plan
    The kit's weak-inversion gm/Id peaks near 25 (n near 1.55, not 1.4), and the low-pass arms into
-   the buffer's 2 MOhm inputs cost 9 % of gain. The load drop is 0.58 V rather than 0.45 V, which
-   brings the loaded conversion gain to 7.47 at tt.
+   the buffer's 2 MOhm inputs cost 9 % of gain. The load drop is 0.58 V rather than 0.45 V. With
+   it the gain testbench reads 0.494 V at 20 fF at tt in the sign-off run that the README names.
 
 Sequencer testbench
 -------------------
