@@ -145,7 +145,9 @@ Hand runs without the kit's compatibility mode
    runs had no start-up file, and the kit's models expect ngspice's HSPICE compatibility mode
    (ngbehavior=hsa), which the kit's own start-up file and signoff both set. The front end gave the
    same output in both modes, so the difference lies after it. make sim and make dr3 now write the
-   same start-up file, and every figure in the documents comes from runs in that mode.
+   same start-up file. The README's table, the plot and the design review's DR3 result come from
+   runs in that mode. The few scratch figures quoted in these notes (such as the buffer's offset
+   over twelve samples) come from hand runs without it.
 
 Sensor step at the carrier's return
    At ss_cold the ready testbench's moving channel kept a carrier-rate ripple of +-6 mV, and the
