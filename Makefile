@@ -3,16 +3,27 @@ SHELL := bash
 
 configs := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 rtl_sources := rtl/spanull_sequencer.sv
+drawn := spanull_multiplier spanull_compensator
+PDK_ROOT ?= /opt/pdk
 
-.PHONY: all rtl sim test measure-tests dr3 results clean
+.PHONY: all rtl layout sim test measure-tests dr2 dr3 dr7 dr8 dr9 crossings offset-terms results clean
 
-all: rtl
+all: rtl layout
 
 rtl: build/rtl/spanull_sequencer.vvp
 
 build/rtl/spanull_sequencer.vvp: $(rtl_sources)
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ $(rtl_sources)
+
+# demodulator core from the kit's device generators; Magic writes its cells beside itself
+layout: $(drawn:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	rm -rf build/layout/$* $@
+	mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../../$< < /dev/null > magic.log 2>&1
+	test -s $@ || { tail -20 build/layout/$*/magic.log; exit 1; }
 
 # channel at typical from enable through 20 fF at 100 Hz, with a plot of the output
 sim: rtl
@@ -21,13 +32,39 @@ sim: rtl
 measure-tests:
 	tclsh tests/measure_tests.tcl
 
-test: rtl measure-tests
+test: rtl layout measure-tests
 	for config in $(configs); do signoff run $$config; done
 	cat signoff/pending
 
 # design review DR3: +1 % on one multiplier load in a copy moves the offset figure by about 9 mV
 dr3: rtl
 	tclsh scripts/dr3_load_step.tcl
+
+# design review DR2: the channel with the carrier on over 10 mismatch samples against the offset
+# testbench, and the output shift for Cp of 3.00 against 3.03 pF
+dr2: rtl
+	tclsh scripts/records.tcl carrier_on
+	tclsh scripts/records.tcl cp_imbalance
+
+# design review DR7: the ready testbench at ff_hot with the integrator starting at vdd
+dr7: rtl
+	tclsh scripts/records.tcl corp_preset
+
+# design review DR8: leakage of the compensator's fast branch in track mode, on the schematic
+dr8: rtl
+	tclsh scripts/records.tcl fast_leak
+
+# design review DR9: a 1 mV tone at 100 Hz at a signal-pair gate
+dr9: rtl
+	tclsh scripts/records.tcl tone
+
+# block testbenches, offset, noise and gain at the crossings of process, supply and temperature
+crossings: rtl
+	tclsh scripts/records.tcl crossings
+
+# one-sigma output offset of each block alone at each corner
+offset-terms: rtl
+	tclsh scripts/offset_terms.tcl
 
 clean:
 	rm -rf build

@@ -50,11 +50,6 @@ foreach mode 1 0
     let corn_v = v(corn)
     let refdiff = v(refp) - v(refn)
     echo "operating point fast=$mode refclk=$level corp=$&corp_v corn=$&corn_v refp-refn=$&refdiff"
-    if $mode = 0
-      let leak = abs(@m.xcomp.xmsp2.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xcomp.xmsn2.msky130_fd_pr__nfet_01v8[id])
-      let ratio = leak/abs(@m.xcomp.xmnt4.msky130_fd_pr__nfet_01v8[id])
-      echo "fast_leak_ratio = $&ratio"
-    end
     ac dec 40 1m 100meg
     let loop = -v(cc)/v(cm)
     let loopmag = mag(loop)

@@ -40,8 +40,10 @@ xmult vdd 0 en outp outn corp corn refp refn ibm up un lpp lpn spanull_multiplie
 xcomp vdd 0 en fast zero up un refp refn ibc corp corn spanull_compensator
 ecp en_p 0 vol='v(sp)-v(xfe.icm_out)+v(tcm)'
 ecn en_n 0 vol='v(sn)-v(xfe.icm_out)+v(tcm)'
-xkp en_p sp sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
-xkn en_n sn sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
+xkpa en_p sp sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
+xkpb en_p sp sky130_fd_pr__cap_mim_m3_2 w=27.2 l=27.2
+xkna en_n sn sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
+xknb en_n sn sky130_fd_pr__cap_mim_m3_2 w=27.2 l=27.2
 eocm tocm 0 vol='v(vocm)-v(vocmbias)'
 .ends
 

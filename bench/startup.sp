@@ -65,11 +65,12 @@ let f3b = vcompb#branch[n]
 let f4b = vbufb#branch[n]
 let started = (f1a gt 0.5u) * (f2a gt 0.5u) * (f3a gt 0.5u) * (f4a gt 0.5u) * (f1b gt 0.5u) * (f2b gt 0.5u) * (f3b gt 0.5u) * (f4b gt 0.5u)
 
-* last time a sink is outside 5% of final
+* last time a sink is outside 5% of final, from enable and from the start of the supply ramp,
+* because a supply-independent bias settles before the ramp ends
 let outa = (abs(vfea#branch - f1a) gt 0.05 * f1a) + (abs(vmulta#branch - f2a) gt 0.05 * f2a) + (abs(vcompa#branch - f3a) gt 0.05 * f3a) + (abs(vbufa#branch - f4a) gt 0.05 * f4a)
 let outb = (abs(vfeb#branch - f1b) gt 0.05 * f1b) + (abs(vmultb#branch - f2b) gt 0.05 * f2b) + (abs(vcompb#branch - f3b) gt 0.05 * f3b) + (abs(vbufb#branch - f4b) gt 0.05 * f4b)
 let settle_a = (vecmax(time * (outa gt 0)) - 5u) / 1u
-let settle_b = (vecmax(time * (outb gt 0)) - 10u) / 1u
+let settle_b = vecmax(time * (outb gt 0)) / 1u
 
 if started
   echo bias_settle_us = $&settle_a

@@ -5,18 +5,28 @@ xinven bias_en vss vss vdd vdd enb sky130_fd_sc_hd__inv_1 $ local complement for
 xinvclk refclk vss vss vdd vdd refclkb sky130_fd_sc_hd__inv_1 $ second reference phase
 
 * constant-gm core, k = 8, weak inversion
-xm1 ng ng vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ w/l 20 keeps 1 ua in weak inversion
-xm2a pg ng rs vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ eight units of m1 set ln(k)
-xm2b pg ng rs vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ unit of m2
-xm2c pg ng rs vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ unit of m2
-xm2d pg ng rs vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ unit of m2
-xm2e pg ng rs vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ unit of m2
-xm2f pg ng rs vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ unit of m2
-xm2g pg ng rs vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ unit of m2
-xm2h pg ng rs vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ unit of m2
+* Every nmos of the core and the output sinks sits under a cascode, so their drains stay near 0.2 V
+* whatever the supply. Without them the sinks' drain-induced barrier lowering moved the currents by
+* 10 % from 1.62 to 1.98 V, and the multiplier's gain with them.
+xm1 d1 ng vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ w/l 20 keeps 1 ua in weak inversion
+xmc1 ng vcn d1 vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ cascode, diode taken from its drain
+xm2a d2 ng rs vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ eight units of m1 set ln(k)
+xm2b d2 ng rs vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ unit of m2
+xm2c d2 ng rs vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ unit of m2
+xm2d d2 ng rs vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ unit of m2
+xm2e d2 ng rs vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ unit of m2
+xm2f d2 ng rs vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ unit of m2
+xm2g d2 ng rs vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ unit of m2
+xm2h d2 ng rs vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ unit of m2
+xmc2 pg vcn d2 vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ cascode of the m2 units
 xrb rs vss vss sky130_fd_pr__res_high_po w=0.35 l=71 $ i*r = n ut ln 8, about 72 mv at 1 ua
 xm3 ng pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long mirror for low supply sensitivity
 xm4 pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches m3
+
+* cascode gate, one replica cascode over a resistor of the core's type
+xm5 vcn pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of m4, 1 ua
+xmcr vcn vcn cr vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ replica of the cascodes, same current and body
+xrcr cr vss vss sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 kohm, about 0.2 v and tracking n ut ln 8 with the core
 
 * power-down clamps
 xmoffp pg bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum switch, holds the mirror off
@@ -24,18 +34,25 @@ xmoffn ng enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd
 
 * start-up
 * The sense node is precharged to vdd in power-down and coupled to vdd for a supply ramp, so the kick
-* conducts until a quarter-size copy of m1 discharges it. Nothing is drawn once the core runs.
+* conducts until a quarter-size copy of m1 discharges it. The kick pulls the pmos gates to vss, not into
+* ng, because the cascodes conduct only once m5 feeds their gate. Nothing is drawn once the core runs.
 xmpre su bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum precharge switch
 xcsu vdd su sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 0.2 pf, follows a supply ramp
-xmsd su ng vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ quarter of m1, ends the kick
+xmsd su ng vss vss sky130_fd_pr__nfet_01v8 w=160 l=2 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ four units of m1, ends the kick against the pull-up
+xmsu su vss supu vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, under 1 ua, so an operating point with no core current keeps the kick on
+xmsu2 supu vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ second of the series
 xmkick pg su kick vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ limits the kick to tens of ua
-xmken kick bias_en ng vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opens the kick path in power-down, long for low leakage
+xmken kick bias_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opens the kick path in power-down, long for low leakage
 
 * current outputs
-xmfe ib_fe ng vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ copy of m1
-xmmult ib_mult ng vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ copy of m1
-xmcomp ib_comp ng vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ copy of m1
-xmbuf ib_buf ng vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ copy of m1
+xmfe sfe ng vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ copy of m1
+xcfe ib_fe vcn sfe vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ cascode, copy of mc1
+xmmult smult ng vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ copy of m1
+xcmult ib_mult vcn smult vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ cascode, copy of mc1
+xmcomp scomp ng vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ copy of m1
+xccomp ib_comp vcn scomp vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ cascode, copy of mc1
+xmbuf sbuf ng vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ copy of m1
+xcbuf ib_buf vcn sbuf vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ cascode, copy of mc1
 
 * wire estimates
 cwng ng vss 40f $ wire estimate, gate line to the four sinks

@@ -20,9 +20,11 @@ xmsw1 fs fast fm vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.5
 xmsw2 tailf fast fs vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ second device of the stack
 
 * track tail
-xmpt1 tp1 ib_comp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ three in series give about 12 nA
-xmpt2 tp2 ib_comp tp1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ second of the series
-xmpt3 tn ib_comp tp2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ third of the series
+* The 20 um pfet bin fails the model's parameter check at ss and 0 C, so the stack is built of 15 um devices.
+xmpt1 tp1 ib_comp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ four in series give about 12 nA
+xmpt2 tp2 ib_comp tp1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ second of the series
+xmpt3 tp3 ib_comp tp2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ third of the series
+xmpt4 tn ib_comp tp3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fourth of the series
 xmntd tn tn vss vss sky130_fd_pr__nfet_01v8 w=22 l=2 nf=1 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ wide diode, sets the track current with the stack below
 * The 20 um nfet bin finds no operating point at ss and 0 C, so the stack is built of 10 um devices.
 xmnt1 tt1 tn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ four in series give about 30 pA, track corner 0.8 Hz
@@ -71,62 +73,7 @@ xmnot corp ndt vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4
 
 * integrator
 * Referred to vdd, as corn is, so a supply step moves corp and corn together.
-* 55 plates of 1.8 pF
-xci1 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xci2 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xci3 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xci4 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xci5 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xci6 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xci7 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xci8 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xci9 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xci10 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xci11 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xci12 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xci13 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xci14 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xci15 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xci16 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xci17 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xci18 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xci19 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xci20 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xci21 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xci22 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xci23 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xci24 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xci25 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xci26 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xci27 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xci28 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xci29 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xci30 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xci31 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xci32 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xci33 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xci34 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xci35 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xci36 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xci37 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xci38 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xci39 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xci40 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xci41 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xci42 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xci43 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xci44 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xci45 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xci46 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xci47 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xci48 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xci49 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xci50 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xci51 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xci52 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xci53 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xci54 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xci55 vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xci vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=55 $ 99 pF in 1.8 pF plates
 xmz corp zero corn vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 7 kOhm on, settles in under 2 us
 
 * correction gate reference
@@ -136,11 +83,5 @@ xrrep vdd cr vss sky130_fd_pr__res_high_po w=0.69 l=1210 $ 575 kOhm, 0.58 V at 1
 xmprep corn corn cr vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ quarter of the correction device at a quarter of its current
 xmnrep corn bn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of mnb, 1 uA
 xccn1 vdd corn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF decoupling
-
-* wire estimates
-cwcp corp vss 20f
-cwcn corn vss 20f
-cwup up vss 10f
-cwun un vss 10f
 
 .ends spanull_compensator

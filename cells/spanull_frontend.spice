@@ -75,12 +75,16 @@ xmpifd icm_first bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0
 * second stage
 xmpio icm_out icm_first vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 $ 12 ua, three units of mpif
 xmnio icm_out nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=12 $ 12 ua sink
-xrz icm_first icm_zero vss sky130_fd_pr__res_high_po w=0.35 l=12 $ 11 kohm, moves the right half-plane zero past the crossover
-xcc icm_zero icm_out sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pf miller capacitor
+xrz icm_first icm_zero vss sky130_fd_pr__res_high_po w=0.35 l=30 $ 27 kohm, puts a left half-plane zero near the crossover
+xcc icm_zero icm_out sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3 $ 1.6 pf miller, twice that of the 1.5 pf pair for the same crossover
 
 * injection capacitors
-xccmp icm_out sp sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 $ 1.5 pf
-xccmn icm_out sn sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 $ 1.5 pf
+* 3 pf a side, stacked on both mim levels with the electrode on the shared middle plate, because
+* their mismatch injects a false dc at carrier phase that calibration cannot see
+xccmpa sp icm_out sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 $ 1.5 pf, lower half
+xccmpb icm_out sp sky130_fd_pr__cap_mim_m3_2 w=27.2 l=27.2 $ 1.5 pf, upper half over the same area
+xccmna sn icm_out sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 $ 1.5 pf, lower half
+xccmnb icm_out sn sky130_fd_pr__cap_mim_m3_2 w=27.2 l=27.2 $ 1.5 pf, upper half over the same area
 
 * dc hold, sets the amplifier output to vocm
 xmphd1 hold_a hold_a icm_out icm_out sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ standard vt keeps the hold corner low at ff_hot
