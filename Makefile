@@ -6,7 +6,7 @@ rtl_sources := rtl/spanull_sequencer.sv
 drawn := spanull_multiplier spanull_compensator
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all rtl layout sim test measure-tests dr2 dr3 dr7 dr8 dr9 crossings offset-terms results clean
+.PHONY: all rtl layout sim test measure-tests dr2 dr3 dr7 dr8 dr9 dr14 crossings offset-terms results clean
 
 all: rtl layout
 
@@ -57,6 +57,10 @@ dr8: rtl
 # design review DR9: a 1 mV tone at 100 Hz at a signal-pair gate
 dr9: rtl
 	tclsh scripts/records.tcl tone
+
+# design review DR14: the ready testbench at ss_cold for acq 0 to 3, with the fast loop's margin
+dr14: rtl
+	tclsh scripts/records.tcl acquisition
 
 # block testbenches, offset, noise and gain at the crossings of process, supply and temperature
 crossings: rtl

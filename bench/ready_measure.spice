@@ -63,6 +63,8 @@ if final < missing & readyat < finalfrom & before < missing & after < missing & 
   echo "ready_us = $&readytime"
   let outputtime = 1e6*(settled - ten)
   let residualtime = 1e6*(lastresidual - ten)
+  let pintime = 1e6*(readyat - ten)
+  echo "ready_pin_us = $&pintime"
   echo "output_settled_us = $&outputtime"
   echo "residual_settled_us = $&residualtime"
   echo "final_residual_mv = $&residual"

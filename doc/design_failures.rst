@@ -72,6 +72,13 @@ Hold chain too conductive at ff_hot
    An lvt hold chain let the input common-mode loop gain peak near 100 kHz at ff_hot. The chain is
    standard-Vt.
 
+Input common-mode loop margin with the larger pair
+   Doubling the injection capacitors to 3 pF a side raised the input common-mode loop's gain at
+   100 kHz from about 30 to 55 at Cp = 0, and its phase margin at tt fell to 36 degrees at a
+   5.9 MHz crossover. The Miller capacitor is doubled to 1.6 pF and the zero resistor raised from
+   11 to 27 kOhm, which puts a left half-plane zero near the crossover. The loop keeps 60.5 to 66
+   degrees over the corners with a gain of 14 to 40 at 100 kHz.
+
 Long NMOS outside the model check
    An nfet_01v8 of L = 20 um fails the ss model check (negative Pclm). Three devices of L = 15 um
    in series replace it.
@@ -95,6 +102,17 @@ Track loop lost to lvt leakage
 No operating point for a 20 um long device
    An nfet of W = 0.42 um and L = 20 um found no operating point at ss and 0 C (a model bin
    problem). Four 10 um devices in series replace it.
+
+Long PMOS outside the model check
+   The track tail's PMOS stack of three W = 0.42 um, L = 20 um devices fails the model's parameter
+   check at ss and 0 C (negative Pclm). signoff runs ngspice with the model check switched off, so
+   only a hand run showed it. Four L = 15 um devices in series, the same total length, pass the
+   check at every corner.
+
+Load resistors set the output offset
+   One percent on one multiplier load moves the output by 13.4 mV, and the W = 0.69 um, L = 210 um
+   loads mismatch by 0.17 % one sigma each, so they alone gave about 3.2 mV one sigma, nearly all of
+   the DC spread. The loads are W = 2.85 um, L = 872 um, seventeen times the area, for about 0.8 mV.
 
 Degeneration off by a factor of two
    The first sizing of the fast core's degeneration took 2R where the differential current sees R.
@@ -130,6 +148,23 @@ Port order of the logic
 
 Measurements
 ------------
+
+Ready testbench blind to calibration
+   The ready testbench compared a moving channel with a clean one, but offsets ahead of the quad
+   reach the output only at the carrier, so the output was within 5 mV of final 47 to 91 us after
+   enable and ready_us was only the sequencer's count. A channel with a weak fast loop would have
+   passed. The testbench now injects the null testbench's offsets and also takes the last period in
+   which the loop residual at the signal input exceeds 1 mV.
+
+Negative start-up figure
+   Once the bias no longer depends on the supply, its currents settle before a 10 us supply ramp
+   ends, and the start-up testbench, which counted from the end of the ramp, printed negative
+   times. The supply-ramp case now counts from the start of the ramp.
+
+Device probes on an extracted netlist
+   The compensation-loop testbench read the fast branch's leakage from schematic device names,
+   which an extracted netlist renumbers, so every run on the drawn compensator failed. The leakage
+   is now a record on the schematic (make dr8), and the testbench keeps only its node figures.
 
 Figures printed after a failed measure
    A known-answer test with a ready pin that never rises still printed an amplitude: a failed

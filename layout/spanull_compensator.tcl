@@ -307,7 +307,7 @@ via1 $spine(vss) $bottom_rail
 # origin and its bottom contact 15.67 um right of it.
 set plate [generated compensator_cap_mim_m3_1_w30_l30 sky130_fd_pr__cap_mim_m3_1 {w 30 l 30}]
 
-# unrelated metal3 keeps 13.4 um from every plate
+# unrelated metal3 keeps 15 um from every plate, well beyond the 1.34 um rule
 set mim_left [expr {$resistors_right + 15.0}]
 set top_row_y [expr {15.2 + 6 * 31.6}]
 set vdd_bar [expr {$top_row_y + 18.0}]

@@ -5,6 +5,7 @@
 #   cp_imbalance   Cp of 3.00 against 3.03 pF at tt
 #   corp_preset    ready testbench at ff_hot with the integrator starting at vdd
 #   tone           1 mV at 100 Hz in series with a signal-pair gate, at tt
+#   acquisition    ready testbench at ss_cold for acq 0 to 3, with the fast loop's margin
 #   fast_leak      the compensator's fast branch leakage in track mode, schematic, each corner
 #   crossings      the block testbenches, offset, noise and gain at the corner crossings
 # Each deck is built like signoff's: its models and netlists (build/signoff/spanull.sim.offset),
@@ -204,6 +205,39 @@ proc tone {} {
         [format "against the static-reference path (gain %.2f): %.1f dB" $gain [expr {20 * log10($out / (1000.0 * $gain))}]]]
 }
 
+# ready testbench at ss_cold for the shortest acquisition codes; the loop must be settled when
+# the sequencer leaves fast mode, 17 periods before the ready pin
+proc acquisition {} {
+    global root
+    set base [file join $root build records acquisition]
+    set corner [corner ss 1.62 0 high high]
+    set runs {}
+    foreach code {0 1 2 3} {
+        set pins [lmap bit {0 1 2 3} {expr {($code >> $bit) & 1 ? "vdd" : "0"}}]
+        set folder [deck [file join $base acq_$code] "ready at ss_cold, acq = $code" $corner ready.sp]
+        set text [slurp [file join $folder run.sp]]
+        if {![regsub -line {^(xseq vdd 0 refclk en) vdd vdd 0 0 } $text "\\1 [join $pins { }] " text]} {
+            error "the ready testbench has no sequencer line with acq = 3"
+        }
+        spit [file join $folder run.sp] $text
+        lappend runs $folder
+    }
+    run_all $runs
+    set lines [list "| acq | Ready pin (us) | Residual settled (us) | Fast mode ends (us) | Margin (us) | ready_us |" "|---|---|---|---|---|---|"]
+    foreach code {0 1 2 3} {
+        set values [figures [file join $base acq_$code]]
+        if {[dict exists $values error] || ![dict exists $values ready_pin_us]} {
+            lappend lines "| $code | no figure | | | | |"
+            continue
+        }
+        set pin [dict get $values ready_pin_us]
+        set settled [dict get $values residual_settled_us]
+        set track [expr {$pin - 170.0}]
+        lappend lines [format "| %d | %.1f | %.1f | %.1f | %.1f | %.1f |" $code $pin $settled $track [expr {$track - $settled}] [dict get $values ready_us]]
+    }
+    record acquisition $lines
+}
+
 # the fast branch's off-state leakage probes schematic devices by name
 proc fast_leak {} {
     global root
@@ -258,8 +292,8 @@ proc crossings {} {
 }
 
 set name [lindex $argv 0]
-if {$name ni {carrier_on cp_imbalance corp_preset tone fast_leak crossings}} {
-    puts stderr "usage: records.tcl carrier_on|cp_imbalance|corp_preset|tone|fast_leak|crossings"
+if {$name ni {carrier_on cp_imbalance corp_preset tone acquisition fast_leak crossings}} {
+    puts stderr "usage: records.tcl carrier_on|cp_imbalance|corp_preset|tone|acquisition|fast_leak|crossings"
     exit 2
 }
 $name

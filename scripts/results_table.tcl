@@ -1,10 +1,9 @@
 #!/usr/bin/env tclsh
-# Rewrites the results section of README.md from the last `signoff run signoff/spanull.toml`:
-# signoff's own table (build/signoff/spanull/spec/table.md) and verdict (report.json), with the
-# commit and date of the run. Every figure is marked with the netlist that gave it.
+# Rewrites the results section of README.md from the last `signoff run` of each configuration in
+# signoff/: signoff's own table (build/signoff/NAME/spec/table.md), verdict (report.json) and the
+# netlist of every figure (spec/values.csv), with the commit and date of the runs.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set folder [file join $root build signoff spanull]
 
 proc slurp {path} {
     if {![file exists $path]} { error "missing $path: run signoff first" }
@@ -14,32 +13,64 @@ proc slurp {path} {
     return $text
 }
 
-set table [slurp [file join $folder spec table.md]]
-set report [slurp [file join $folder report.json]]
-if {![regexp {"verdict":\s*"([^"]+)"} $report -> verdict]} { error "report.json has no verdict" }
-
-# the netlists that gave the figures, from values.csv
-set netlists {}
-foreach line [lrange [split [string trim [slurp [file join $folder spec values.csv]]] \n] 1 end] {
-    set netlist [string trim [lindex [split $line ,] end]]
-    if {$netlist ni $netlists} { lappend netlists $netlist }
+# row names by their description, from the limits that a configuration includes
+proc rows_of {config} {
+    global root
+    set text [slurp [file join $root $config]]
+    if {![regexp -line {^include = "([^"]+)"} $text -> limits]} { error "$config includes no limits" }
+    set names [dict create]
+    foreach block [lrange [split [slurp [file join $root $limits]] "\["] 1 end] {
+        if {[regexp {^\[spec\]\]} "\[$block"] && [regexp -line {^name = "([^"]+)"} $block -> name] \
+                && [regexp -line {^about = "([^"]+)"} $block -> about]} {
+            dict set names $about $name
+        }
+    }
+    return $names
 }
-if {$netlists ne "schematic"} { error "figures from netlists other than the schematic ($netlists): extend the table" }
 
-set stamp [file mtime [file join $folder report.json]]
-set date [clock format $stamp -format "%Y-%m-%d %H:%M UTC" -gmt 1]
+set configs [lsort [glob -directory [file join $root signoff] *.toml]]
+set configs [lmap path $configs {expr {[string match *.limits.toml $path] ? [continue] : "signoff/[file tail $path]"}}]
+
+set lines {}
+set stamps {}
+set verdicts {}
+foreach config $configs {
+    set name [file rootname [file tail $config]]
+    set folder [file join $root build signoff $name]
+    set report [slurp [file join $folder report.json]]
+    if {![regexp {"verdict":\s*"([^"]+)"} $report -> verdict]} { error "$name: report.json has no verdict" }
+    lappend verdicts "$name $verdict"
+    lappend stamps [file mtime [file join $folder report.json]]
+
+    set netlists [dict create]
+    foreach line [lrange [split [string trim [slurp [file join $folder spec values.csv]]] \n] 1 end] {
+        set fields [split $line ,]
+        set row [lindex $fields 0]
+        set netlist [string trim [lindex $fields end]]
+        if {$netlist ni {schematic layout}} { error "$name: unknown netlist '$netlist' in values.csv" }
+        if {![dict exists $netlists $row] || $netlist ni [dict get $netlists $row]} { dict lappend netlists $row $netlist }
+    }
+    set names [rows_of $config]
+
+    lappend lines "" "### $name ($verdict)" "" \
+        "| Row | Limit | Worst | Unit | Where | Netlist | Status |" "|---|---|---|---|---|---|---|"
+    foreach row [lrange [split [string trim [slurp [file join $folder spec table.md]]] \n] 2 end] {
+        set cells [lmap cell [lrange [split $row |] 1 end-1] {string trim $cell}]
+        lassign $cells about limit worst unit where least greatest status
+        set netlist ""
+        if {[dict exists $names $about] && [dict exists $netlists [dict get $names $about]]} {
+            set kinds [dict get $netlists [dict get $names $about]]
+            set netlist [expr {"layout" in $kinds ? "extracted core" : "schematic"}]
+        }
+        lappend lines "| $about | $limit | $worst | $unit | $where | $netlist | $status |"
+    }
+}
+
+set date [clock format [tcl::mathfunc::max {*}$stamps] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
 set commit [string trim [exec git -C $root rev-parse --short HEAD]]
-set dirty [expr {[string trim [exec git -C $root status --porcelain --untracked-files=no -- cells bench rtl signoff tests Makefile]] ne "" ? " with uncommitted changes to its sources" : ""}]
-
-set lines [list "From \`signoff run signoff/spanull.toml\` at commit $commit$dirty, $date. Verdict: $verdict." ""]
-set rows [lrange [split [string trim $table] \n] 2 end]
-lappend lines "| Row | Limit | Worst | Unit | Where | Status |" "|---|---|---|---|---|---|"
-foreach row $rows {
-    set cells [lmap cell [lrange [split $row |] 1 end-1] {string trim $cell}]
-    lassign $cells about limit worst unit where least greatest status
-    lappend lines "| $about | $limit | $worst | $unit | $where | $status |"
-}
-lappend lines "" "Every figure comes from the schematic netlists (hand-written SPICE with estimated wire loads); no block is drawn yet. Open items are listed in \`signoff/pending\`."
+set dirty [expr {[string trim [exec git -C $root status --porcelain --untracked-files=no -- cells bench layout rtl signoff tests Makefile]] ne "" ? " with uncommitted changes to its sources" : ""}]
+set head [list "From \`make test\` (\`signoff run\` on each configuration) at commit $commit$dirty, finished $date. Verdicts: [join $verdicts {, }]." "" \
+    "\"Extracted core\" marks a figure simulated with the drawn multiplier and compensator extracted from their layout; the other blocks are hand-written schematics with estimated wire loads. Open items are listed in \`signoff/pending\`."]
 
 set readme [slurp [file join $root README.md]]
 set begin "<!-- results begin -->"
@@ -47,8 +78,8 @@ set end "<!-- results end -->"
 set first [string first $begin $readme]
 set last [string first $end $readme]
 if {$first < 0 || $last < $first} { error "README.md has no results markers" }
-set readme "[string range $readme 0 [expr {$first + [string length $begin] - 1}]]\n[join $lines \n]\n[string range $readme $last end]"
+set readme "[string range $readme 0 [expr {$first + [string length $begin] - 1}]]\n[join [concat $head $lines] \n]\n\n[string range $readme $last end]"
 set handle [open [file join $root README.md] w]
 puts -nonewline $handle $readme
 close $handle
-puts "results table written from the run of $date ($verdict)"
+puts "results tables written from the runs finished $date ([join $verdicts {, }])"

@@ -1,5 +1,6 @@
 ready measurement: output settled at 200 us, residual under 1 mV from 110 us, ready pin at 500 us (en at 5 us)
 * expect ready_us 495 1
+* expect ready_pin_us 495 0.1
 * expect output_settled_us 195 1
 * expect residual_settled_us 105 0.1
 .param vdd=1.8 ten=5u tstep=1.2m tstop=1.36m step=2m

@@ -1,6 +1,7 @@
 ready measurement: ready pin at 300 us, output settled at 200 us, residual 3 mV until 700 us
 * expect ready_us 695 0.1
 * expect residual_settled_us 695 0.1
+* expect ready_pin_us 295 0.1
 .param vdd=1.8 ten=5u tstep=1.2m tstop=1.36m step=2m
 .csparam ten={ten}
 .csparam tstep={tstep}
