@@ -6,7 +6,7 @@ rtl_sources := rtl/spanull_sequencer.sv
 drawn := spanull_multiplier spanull_compensator
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all rtl layout sim test measure-tests dr2 dr3 dr7 dr8 dr9 dr14 crossings offset-terms results clean
+.PHONY: all rtl layout layout-png sim test measure-tests dr2 dr3 dr7 dr8 dr9 dr14 crossings offset-terms results clean
 
 all: rtl layout
 
@@ -25,6 +25,10 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../../$< < /dev/null > magic.log 2>&1
 	test -s $@ || { tail -20 build/layout/$*/magic.log; exit 1; }
 
+# pictures of the drawn cells for the documents
+layout-png: layout
+	klayout -zz -r scripts/layout_png.py
+
 # channel at typical from enable through 20 fF at 100 Hz, with a plot of the output
 sim: rtl
 	tclsh scripts/channel_sim.tcl
@@ -32,9 +36,16 @@ sim: rtl
 measure-tests:
 	tclsh tests/measure_tests.tcl
 
+# the configurations run side by side, each in its own folder, and their logs are printed in turn
 test: rtl layout measure-tests
-	for config in $(configs); do signoff run $$config; done
-	cat signoff/pending
+	mkdir -p build/logs
+	pids=(); for config in $(configs); do \
+	  signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids+=($$!); \
+	done; \
+	status=0; for pid in "$${pids[@]}"; do wait $$pid || status=1; done; \
+	for config in $(configs); do cat build/logs/$$(basename $$config .toml).log; done; \
+	cat signoff/pending; \
+	exit $$status
 
 # design review DR3: +1 % on one multiplier load in a copy moves the offset figure by about 9 mV
 dr3: rtl

@@ -8,7 +8,7 @@ offset: output offset after calibration, four operating points of the loop and t
 .include ../cells/spanull_buffer.spice
 .include sensor.spice
 
-.param vdd=1.8 refhigh=1 closed=1 hold=0 parked=1
+.param vdd=1.8
 * the figure is a fraction of a millivolt, so the tolerance is ten times tighter than the default
 .option reltol=1e-4
 .csparam supply={vdd}
@@ -17,7 +17,7 @@ vdd vdd 0 {vdd}
 vmidbench midbench 0 {vdd/2}
 vcarrier carsrc 0 dc {vdd/2} ac 0.8
 rcar carsrc car 50
-vrefclk refsrc 0 {refhigh*vdd}
+vrefclk refsrc 0 {vdd}
 rref refsrc ref 50
 xrefin ref 0 0 vdd vdd refbuf sky130_fd_sc_hd__buf_2
 xrefout refbuf 0 0 vdd vdd refclk sky130_fd_sc_hd__buf_4
@@ -27,7 +27,7 @@ vbias_en bias_en 0 {vdd}
 vfast fast 0 0
 vzero zero 0 0
 vreset reset 0 0
-vpark park 0 {parked*vdd}
+vpark park 0 {vdd}
 
 xbias vdd 0 bias_en refclk vmid vocm refp refn ib_fe ib_mult ib_comp ib_buf spanull_bias
 xfe vdd 0 bias_en reset park car pm sp sn vmid vocm ib_fe feoutp feoutn spanull_frontend
@@ -42,8 +42,11 @@ cl out 0 20p
 * vnin gives the static gain from the multiplier input to the output
 vnin sigp feoutp dc 0 ac 0
 
-* the correction reaches the multiplier from the integrator, or is held at a set value
-bhold corpmult 0 v = {closed}*v(corp) + (1-{closed})*(v(corn)+{hold})
+* the correction reaches the multiplier from the integrator, or is held at a set value; the
+* operating points change sources only, so the netlist is expanded once
+vclosed closed 0 1
+vhold hold 0 0
+bhold corpmult 0 v = v(closed)*v(corp) + (1-v(closed))*(v(corn)+v(hold))
 
 .include offset_measure.spice
 .end

@@ -9,30 +9,26 @@ set num_threads=1
 op
 let correction = v(corp) - v(corn)
 set high = $&correction
-alterparam refhigh=0
-reset
+alter vrefclk dc=0
 op
 let correction = v(corp) - v(corn)
 set low = $&correction
 let held = ($high + $low)/2
 set hold = $&held
-alterparam closed=0
-alterparam hold=$hold
-alterparam refhigh=1
-reset
+alter vclosed dc=0
+alter vhold dc=$hold
+alter vrefclk dc=$&supply
 op
 let output = v(out)
 set outhigh = $&output
-alterparam refhigh=0
-reset
+alter vrefclk dc=0
 op
 let output = v(out)
 let dcoffset = 1000*(($outhigh + output)/2 - supply/2)
 set dcoffset = $&dcoffset
 
-alterparam refhigh=1
-alterparam parked=0
-reset
+alter vrefclk dc=$&supply
+alter vpark dc=0
 ac lin 1 100k 100k
 let inphase = real(v(feoutp) - v(feoutn))
 set inphase = $&inphase

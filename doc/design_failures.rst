@@ -32,7 +32,21 @@ Leakage of the lvt output stage
 Buffer offset over budget
    The first cut showed 1.2 mV of input offset one sigma, set by the high-gm fold current sources.
    Long fold sources (L = 8 um) with their own reference, a W = 5 um, L = 20 um bottom mirror and a
-   larger input pair bring it to 0.42 mV over twelve tt_mm samples.
+   larger input pair brought it to 0.42 mV over twelve tt_mm samples, still 1.6 to 1.9 mV at the
+   channel's output over 30 samples. The input pair (W = 240 um, L = 6 um) and the fold sources
+   (W = 72 um, L = 20 um) now have 1440 um2 each, the tail is doubled so the pair's gm is twice
+   the fold's, and the network's resistors have twice the area. The buffer's share of the channel
+   offset is 0.54 to 0.65 mV one sigma.
+
+Nominal output offset from the divider switches
+   With no mismatch the channel's output sat 1.07 mV low at tt and 1.32 mV low at ss_cold. The
+   power-down switches of the mid-supply divider (3.4 kOhm at the top, 0.8 kOhm at the bottom)
+   pulled the 1 MOhm divider down by about 1.2 mV. At ff_hot the error was cancelled by chance by a
+   systematic input offset of -0.42 mV, because only the output-side PMOS cascode, which drains at
+   gatep 0.5 V below the rail, went into triode. The non-inverting leg's r2 is now two strings to
+   the rails, each two copies of the inverting r2 string, with switches under 1 kOhm. The mirror
+   branch passes through a copy of the floating PMOS, so both cascodes drain near gatep, and the
+   cascodes are wider. The nominal output offset is under 0.12 mV at every corner.
 
 Front end
 ---------

@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and were given only the
 specification and the plan. They worked concrete cases by hand and reported the faults that they could
 show. A second reading of the plan against the specification added three more cases (S1 to S3). The
+first channel and the revised plan were then read again the same way, which gave DR11 to DR17. The
 plan was fixed for every case that held. Each case keeps a test or a run, and the last column says
-whether it exists now or comes with a later part.
+whether it exists now or comes with a later part. The results of the runs kept out of CI are in the
+design notes.
 
 Findings
 --------
@@ -33,8 +35,9 @@ Findings
      - serious
      - DR1's feedback cuts it tenfold. Cf mismatch is budgeted at 0.9 mV one sigma, and the datasheet
        will state the output shift per fF of Cp imbalance.
-     - Later: make targets for the channel with the carrier on over 10 mismatch samples and for Cp
-       of 3.00 against 3.03 pF.
+     - Now: make dr2, the channel with the carrier on over 10 mismatch samples against the offset
+       testbench of the same seed, and Cp of 3.00 against 3.03 pF. The datasheet's figure per fF
+       of Cp imbalance comes with the datasheet.
    * - DR3
      - With the reference held static the closed loop forces up - un to the compensator's own
        offset, so a DC bench reports about -2 Vos of the compensator and hides the load mismatch.
@@ -68,27 +71,82 @@ Findings
      - serious
      - zero holds the integrator for the first two periods, and the compensator is linear to
        +-0.25 V in fast mode.
-     - Now: null and ready benches at ss_cold. Later: make target at ff_hot with corp preset to vdd.
+     - Now: null and ready benches at ss_cold, and make dr7 (the ready testbench at ff_hot with the
+       integrator starting at vdd).
    * - DR8
      - With a bias ratio of 5000 either the fast tau or the track corner misses, and the off leakage
        of the fast branch rivals the track current at ff_hot.
      - serious
      - C_int near 100 pF, kc = 0.1, track near 0.2 nA and fast near 2 uA, fast branch cut by a
        stacked long switch.
-     - Now: comp_loop (track corner and fast branch leakage at every corner).
+     - Now: comp_loop (track corner at every corner, on the extracted compensator) and make dr8
+       (fast branch leakage in track at every corner, on the schematic, because it probes devices
+       by name).
    * - DR9
      - .noise at a static reference passes the signal pair's flicker noise to the output and reads
        7 to 14 aF for a circuit whose chopped noise is about 3.5 aF.
      - serious
      - Refer the multiplier like the front end (both sidebands at the carrier), no baseband noise
        from devices ahead of the quad, and a factor of the square root of pi^2/8.
-     - Now: noise bench. Later: transient with a 1 mV tone at a signal-pair gate.
+     - Now: noise bench, and make dr9 (a 1 mV tone at 100 Hz at a signal-pair gate).
    * - DR10
      - Sequencer codes N = 8 (acq + 1) gave 80 us of acquisition at acq = 0 and missed 1 ms from
        acq = 10, and flops started unknown with en high at power-up.
      - moderate
      - N = 16 + 4 acq, acq latched at enable, en synchronized, unused states to off.
      - Later: sequencer bench at acq 0, 1, 9, 10 and 15, and the reset test in Icarus.
+   * - DR11
+     - The carrier-on error is as large as every DC term together (2.9 to 3.4 mV against 3.0 to
+       3.3 mV one sigma), and the nominal DC offset is -1.07 mV at tt and -1.32 mV at ss_cold, so
+       the offset row reads 16.8 mV at ff_hot.
+     - serious
+     - Input common-mode pair of 3 pF a side, stacked on both MIM levels; the nominal offset
+       removed at its cause in the buffer's divider and cascodes; the DC terms after the quad cut
+       by area (DR13).
+     - Now: offset bench at every corner; make dr2 compares the running channel with the offset
+       bench sample by sample; make offset-terms gives each block's share.
+   * - DR12
+     - Exchanging the input common-mode pair every carrier period makes a 6.7 MOhm switched
+       capacitor between the electrodes, which pumps the OTA's offset into them and leaves about
+       56 mV at the signal pair by ready.
+     - serious
+     - No exchange. The pair is matched by area instead.
+     - None needed while no exchange or chopper is built.
+   * - DR13
+     - The DC terms after the quad (loads, low-pass arms, the buffer and its network) are about
+       3 mV one sigma together, more than the budget left room for.
+     - serious
+     - Loads of W = 2.85 um, L = 872 um (17 times the area), buffer input pair and fold sources of
+       1440 um2 each, network resistors of twice the area. The low-pass arms move the output by
+       0.085 mV per percent and keep their size.
+     - Now: offset bench; make offset-terms, whose table is in the design notes.
+   * - DR14
+     - The ready testbench cannot see calibration: offsets ahead of the quad reach the output only
+       at the carrier, so a weak or dead fast loop would still pass.
+     - serious
+     - The ready testbench injects the null testbench's offsets, and ready_us is the latest of the
+       ready edge, the output's last entry within 5 mV of final and the residual's last entry
+       within 1 mV at the signal input.
+     - Now: ready bench at every corner; planted fault with the compensator's bias sink a tenth as
+       wide (fails the ready row); make dr14 gives each acquisition code's margin at ss_cold.
+   * - DR15
+     - The gain moves about 15 % between 1.62 and 1.98 V, leaving 9 to 11 mV of margin on the
+       amplitude row.
+     - moderate
+     - The cause is the bias current, not the reference swing: the sinks' drains follow the supply.
+       The core and the sinks are cascoded.
+     - Now: gain bench at every corner; the gain at 1.62 and 1.98 V at tt is in the design notes.
+   * - DR16
+     - A layout fault that only breaks the common centroid keeps every net, so no check can catch it.
+     - moderate
+     - The layout fault breaks a connection: xmq2's sources on the jn join, which LVS flags.
+     - Now: the layout fault of the multiplier's configuration.
+   * - DR17
+     - A model whose multiplier is a gain times the sign of the reference is linear, so its
+       linearity record is a straight line and its 100 Hz gain starts 0.4 dB off.
+     - moderate
+     - The model's multiplier is a tanh fitted from a block bench at two amplitudes.
+     - Later: model bench at every corner, with the model.
    * - S1
      - Mismatch of the two input common-mode capacitors injects charge at carrier phase that
        calibration, with the mass parked, cannot remove. By the plan's scaling it is about 20 mV at
@@ -98,9 +156,8 @@ Findings
      - serious
      - The offset bench adds each sample's carrier-on error (.ac at 100 kHz with dC = 0, the
        in-phase front-end output through 2/pi times the static gain) to offset_mv, so the row sees
-       it. The circuit fix (exchanging the pair every carrier period, or a larger pair) is not built,
-       and the offset row misses at ff_hot (16.8 mV against 15 mV), listed as open.
-     - Now: offset bench, carrier_offset_mv of each sample.
+       it. The pair is enlarged to 3 pF a side (DR11).
+     - Now: offset bench, carrier_offset_mv of each sample; make dr2.
    * - S2
      - With en synchronized to refclk, a host that drops en and stops the reference together
        leaves the channel powered, and flops can start in a state with bias_en high.

@@ -44,7 +44,7 @@ cl out 0 20p
 .control
 set num_threads=1
 run
-linearize v(out) v(ready) v(dcin)
+* the points are written as simulated, because a 1 us grid cuts the 1.4 us spike at enable short
 wrdata channel.dat v(out) v(ready) v(dcin)
 .endc
 .end
@@ -66,12 +66,15 @@ if {[regexp -line -nocase {^\s*(error|fatal)\M.*$} [exec cat channel.log] line]}
     exit 1
 }
 
+# round joins, because the carrier ripple puts hundreds of points in each pixel column and
+# the default mitered joins turn them into spikes that look like steps in the output
 set plot [file join $root doc channel_output.png]
 set script [string map [list @PLOT@ $plot] {
-set terminal pngcairo size 720,400 font ",10"
+set terminal pngcairo size 720,400 font ",10" rounded
 set output "@PLOT@"
 set xlabel "time (ms)"
 set ylabel "output (V)"
+set yrange [0:1.8]
 set y2label "dC (fF)"
 set ytics nomirror
 set y2tics

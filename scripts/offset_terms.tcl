@@ -51,8 +51,9 @@ cd $root
 # the samples as signoff writes them
 set runs {}
 foreach corner $corners {
-    exec signoff sim signoff/spanull.toml offset --corner $corner --samples $samples >@ stdout 2>@ stderr
-    set source [file join $root build signoff spanull.sim.offset spec offset]
+    set out [file join build offset_terms signoff]
+    exec signoff sim signoff/spanull.toml offset --corner $corner --samples $samples --out $out >@ stdout 2>@ stderr
+    set source [file join $root $out spec offset]
     for {set sample 1} {$sample <= $samples} {incr sample} {
         set from [file join $source ${corner}_sample_$sample]
         if {![file exists [file join $from run.sp]]} { error "signoff wrote no deck for $corner sample $sample" }

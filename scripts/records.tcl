@@ -8,7 +8,7 @@
 #   acquisition    ready testbench at ss_cold for acq 0 to 3, with the fast loop's margin
 #   fast_leak      the compensator's fast branch leakage in track mode, schematic, each corner
 #   crossings      the block testbenches, offset, noise and gain at the corner crossings
-# Each deck is built like signoff's: its models and netlists (build/signoff/spanull.sim.offset),
+# Each deck is built like signoff's: its models and netlists (signoff's offset deck at tt),
 # then the testbench with its own copies of models and cells left out.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -35,8 +35,9 @@ proc template {{views drawn}} {
     if {[info exists template_header]} return
     cd $root
     set flags [expr {$views eq "schematic" ? "--schematic" : ""}]
-    exec signoff sim signoff/spanull.toml offset --corner tt --samples 0 {*}$flags >@ stdout 2>@ stderr
-    set folder [file join $root build signoff spanull.sim.offset spec offset tt]
+    set out [file join build records signoff]
+    exec signoff sim signoff/spanull.toml offset --corner tt --samples 0 {*}$flags --out $out >@ stdout 2>@ stderr
+    set folder [file join $root $out spec offset tt]
     set deck [slurp [file join $folder run.sp]]
     set end [string first ".include cells.spice" $deck]
     if {$end < 0} { error "signoff's offset deck has no cells include" }

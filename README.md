@@ -23,8 +23,18 @@ parked at mid-supply, and raises `ready` within 1 ms.
 ```
 
 Each analog block is one hand-written SPICE subcircuit in `cells/`, the sequencer is synthesisable
-SystemVerilog in `rtl/`, and the testbenches are plain ngspice decks in `bench/`. The design notes are
-in `doc/`.
+SystemVerilog in `rtl/`, and the testbenches are plain ngspice decks in `bench/`. The demodulator
+core, `spanull_multiplier` and `spanull_compensator`, is drawn by the Magic Tcl scripts in
+`layout/` from the kit's device generators, and every channel testbench simulates its extracted
+netlist. The design notes are in `doc/`.
+
+| `spanull_multiplier` (117,000 um2) | `spanull_compensator` (92,000 um2) |
+|---|---|
+| ![Multiplier layout](doc/spanull_multiplier_layout.png) | ![Compensator layout](doc/spanull_compensator_layout.png) |
+
+Both cells are mostly MIM: the 131 pF low-pass capacitor and the 99 pF integrator. The signal
+pair, the reference quad and both quads of the compensator are common-centroid arrays with dummies,
+and the loads and low-pass arms are interdigitated resistor pairs.
 
 ## Results
 
@@ -70,15 +80,28 @@ by `make sim` on the sources of commit 5c64e9d.
 
 ## Set-up
 
-The project needs a machine with ngspice 45, Icarus Verilog 13, Tcl, the SKY130 kit under
-`$PDK_ROOT` and the sign-off command `signoff`. The sign-off command judges every figure of the
+The project needs a machine with ngspice 45, Icarus Verilog 13, Magic, Netgen, KLayout, Tcl, the
+SKY130 kit under `$PDK_ROOT` and the sign-off command `signoff`. The sign-off command judges every figure of the
 specification over corners and mismatch, and only a run whose last line is SIGNOFF PASS is signed
 off. A run that ends in SIGNOFF OPEN has failures that all stand in `signoff/pending`.
 
 ```
-make test     # builds the sequencer, runs the measurement tests and signoff run on every configuration
+make test     # builds the sequencer and the layout, runs the measurement tests and signoff run on every configuration
 make sim      # the channel at typical through 20 fF at 100 Hz, plotted to doc/channel_output.png
 ```
 
-`make sim` also needs gnuplot (the Debian package gnuplot-nox). `make dr3` repeats the design
-review's load-mismatch check, and `make results` rewrites the table above from the last sign-off run.
+`make sim` also needs gnuplot (the Debian package gnuplot-nox), and `make layout-png` redraws the
+layout pictures with KLayout. `make results` rewrites the tables above from the last sign-off runs.
+The runs kept out of CI write their results to `build/records/` and `build/offset_terms/`, and the
+design notes record them:
+
+| Target | Run |
+|---|---|
+| `make offset-terms` | each block's one-sigma share of the output offset at each corner |
+| `make dr2` | the channel with the carrier on over 10 mismatch samples against the offset testbench, and Cp of 3.00 against 3.03 pF |
+| `make dr3` | +1 % on one multiplier load in a copy |
+| `make dr7` | the ready testbench at ff_hot with the integrator starting at vdd |
+| `make dr8` | the compensator's fast-branch leakage in track mode |
+| `make dr9` | a 1 mV tone at 100 Hz at a signal-pair gate |
+| `make dr14` | the ready testbench at ss_cold for acq 0 to 3 |
+| `make crossings` | block testbenches, offset, noise and gain at the crossings of process, supply, temperature and passives |
