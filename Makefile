@@ -73,7 +73,7 @@ dr9: rtl
 dr14: rtl
 	tclsh scripts/records.tcl acquisition
 
-# block testbenches, offset, noise and gain at the crossings of process, supply and temperature
+# block testbenches, offset and noise at the crossings of process, supply, temperature and passives
 crossings: rtl
 	tclsh scripts/records.tcl crossings
 

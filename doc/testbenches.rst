@@ -18,8 +18,8 @@ is 0.8 V peak about vdd/2 at 100 kHz through 50 Ohm, and ``ref`` is a 0 to vdd s
 edges through 50 Ohm that rises where the carrier rises through mid-supply. The output is loaded
 with 10 kOhm to an ideal mid-supply and 20 pF.
 
-ngspice holds one co-simulation of the sequencer per run, so the two testbenches with two channels
-(gain and ready) drive both analog channels (``spanull_analog``) from one sequencer.
+ngspice holds one co-simulation of the sequencer per run, so the testbenches with two channels (gain
+and cp_imbalance) drive both analog channels (``spanull_analog``) from one sequencer.
 
 Channel testbenches
 -------------------
@@ -42,15 +42,19 @@ Channel testbenches
        ten periods, divided by the gain that a 2 mV step of the injected offset shows.
      - residual_mv
    * - ready
-     - Two channels from enable (acq = 3): one sees 20 fF at 10 Hz while the proof mass is parked,
-       the other none. The later of the ready pin and the last time the first output lies 5 mV or
-       more from the clean channel's final value.
-     - ready_us
+     - The channel wired block by block from enable (acq = 3), with the null testbench's offsets
+       injected, and the sensor at 20 fF and 10 Hz while the proof mass is parked. The latest of
+       the ready pin, the output's last entry within 5 mV of its final value (its mean over the ten
+       periods before a 2 mV step of the injected offset at 1.2 ms) and the last reference period
+       whose mean residual at the signal input, over the gain that the step shows, exceeds 1 mV. A
+       residual that never settles gives the end of the search, 1195 us.
+     - ready_us, and ready_pin_us, output_settled_us, residual_settled_us, final_residual_mv
    * - offset
      - Bias, front end, multiplier, compensator and buffer with a static reference: closed loop at
        each polarity, correction held at their mean, open loop at each polarity, mean output less
        vdd/2. Added to it is the carrier-on error: the front end's output in phase with the carrier
-       at dC = 0, through 2/pi times the static gain.
+       at dC = 0, through 2/pi times the static gain. The operating points change only sources, so
+       the netlist and its mismatch draw are expanded once.
      - offset_mv (30 samples)
    * - noise
      - .noise of the chain at Cp = 3 pF with a static reference. Both sidebands of the carrier at
@@ -93,7 +97,7 @@ pair's gate gave 71.4 degrees against the testbench's 73.6 degrees at tt.
    * - comp_loop
      - Bias, multiplier and compensator, loop opened at the correction gate by a series source,
        at each static reference polarity, fast and track.
-     - phase_margin_deg, hp_corner_hz, fast_tau_us, fast_leak_ratio
+     - phase_margin_deg, hp_corner_hz, fast_tau_us
    * - buffer_loop
      - Bias and buffer into 10 kOhm and 20 pF.
      - phase_margin_deg
@@ -103,3 +107,36 @@ pair's gate gave 71.4 degrees against the testbench's 73.6 degrees at tt.
    * - startup
      - The bias block with an enable ramp and with a supply ramp.
      - bias_settle_us (each case)
+
+Testbenches kept out of CI
+--------------------------
+
+These decks run through ``scripts/records.tcl``, which builds each deck as signoff does (its models
+and the netlists that signoff supplies, the extracted core included) and runs it at the corners of
+the record. The measurements of carrier_on, cp_imbalance and tone sit in their own
+``*_measure.spice`` files and have known-answer cases in ``tests/cases``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 54 30
+
+   * - Testbench
+     - Circuit and measurement
+     - Figures
+   * - carrier_on
+     - The channel wired as in the offset testbench, in the same order so that one seed draws the
+       same mismatch, running with the carrier on and dC = 0. The output less vdd/2 over the last
+       ten periods of 0.8 ms.
+     - output_offset_mv
+   * - cp_imbalance
+     - Two channels at Cp = 3 pF, one with 30 fF more on sn. The difference of their outputs over
+       the last ten periods of 0.8 ms.
+     - shift_mv
+   * - tone
+     - The channel with 1 mV at 100 Hz in series with one signal-pair gate from 0.5 ms. The output's
+       100 Hz amplitude by correlation over one tone period, 1 to 11 ms.
+     - tone_out_uv
+   * - fast_leak
+     - The compensation-loop circuit in track mode on the schematic. The fast branch's off-state
+       current over the track current at each reference polarity.
+     - fast_leak_ratio

@@ -44,7 +44,7 @@ cl out 0 20p
 .control
 set num_threads=1
 run
-* the points are written as simulated, because a 1 us grid cuts the 1.4 us spike at enable short
+* the points are written as simulated, because a 1 us grid clips the fast edges at enable
 wrdata channel.dat v(out) v(ready) v(dcin)
 .endc
 .end

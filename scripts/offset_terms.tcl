@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
 # One-sigma contribution of each block to the output offset, at each corner. signoff writes the
 # offset testbench's 30 mismatch samples; each sample is then run again with the kit's mismatch
-# switch cleared inside every block but one, so that block alone carries its draw.
+# switch cleared inside every block but one, so that block alone carries its draw. The schematic
+# netlists are used, because the extracted core takes four times as long to load and solve.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set folder [file join $root build offset_terms]
@@ -52,7 +53,7 @@ cd $root
 set runs {}
 foreach corner $corners {
     set out [file join build offset_terms signoff]
-    exec signoff sim signoff/spanull.toml offset --corner $corner --samples $samples --out $out >@ stdout 2>@ stderr
+    exec signoff sim signoff/spanull.toml offset --corner $corner --samples $samples --schematic --out $out >@ stdout 2>@ stderr
     set source [file join $root $out spec offset]
     for {set sample 1} {$sample <= $samples} {incr sample} {
         set from [file join $source ${corner}_sample_$sample]

@@ -7,7 +7,8 @@
 #   tone           1 mV at 100 Hz in series with a signal-pair gate, at tt
 #   acquisition    ready testbench at ss_cold for acq 0 to 3, with the fast loop's margin
 #   fast_leak      the compensator's fast branch leakage in track mode, schematic, each corner
-#   crossings      the block testbenches, offset, noise and gain at the corner crossings
+#   crossings      the block testbenches, offset and noise (with its static gain) at the corner
+#                  crossings; the gain transient is left out for its hour of CPU a run
 # Each deck is built like signoff's: its models and netlists (signoff's offset deck at tt),
 # then the testbench with its own copies of models and cells left out.
 
@@ -268,7 +269,7 @@ proc crossings {} {
         ff_hot_low [corner ff 1.62 70 low low] \
         ss_passives_low [corner ss 1.62 0 low low] \
         ff_passives_high [corner ff 1.98 70 high high]]
-    set benches {startup frontend_loop frontend_cmfb comp_loop buffer_loop swing offset noise gain}
+    set benches {startup frontend_loop frontend_cmfb comp_loop buffer_loop swing offset noise}
     set runs {}
     dict for {name corner} $cases {
         foreach bench $benches {

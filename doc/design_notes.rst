@@ -1,0 +1,119 @@
+Design notes
+============
+
+The channel is signed off on the schematic netlists of the bias, the front end and the buffer, and
+on the netlists extracted from the drawn multiplier and compensator. The figures below come from the
+runs named beside them. Runs kept out of CI are make targets, whose results land in
+``build/records/`` and ``build/offset_terms/``.
+
+Output offset
+-------------
+
+Calibration nulls every imbalance of the signal path ahead of the multiplier's quad, so what is
+left at the output is made after the quad (loads, low-pass arms, buffer and its network) and by the
+carrier itself. With the proof mass parked the loop cannot see the charge that the input
+common-mode amplifier injects through its two capacitors, so their mismatch is a false dC at
+carrier phase, the carrier-on term. The offset testbench adds that term, taken from a 100 kHz
+small-signal run at dC = 0, to the mean of its four DC operating points.
+
+Three changes brought the row from 16.8 mV to about 7 mV (mean plus three sigma, 30 samples):
+
+- the input common-mode pair is 3 pF a side, one 1.5 pF plate on each MIM level with the electrode
+  on the shared middle plate, which cuts the carrier-on term by the square root of two;
+- the multiplier's loads are W = 2.85 um, L = 872 um, because 1 % on one load moves the output by
+  13.4 mV and the old W = 0.69 um loads gave about 3.2 mV one sigma on their own;
+- the buffer's nominal offset is removed at its cause (the divider switches and one cascode in
+  triode), and its random offset is cut by area to 0.54 to 0.65 mV one sigma.
+
+Sensitivity of the output to 1 % on one device at tt (offset testbench, no mismatch):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Output shift (mV)
+   * - multiplier load xrlp
+     - -13.4
+   * - low-pass arm xrfp
+     - -0.085
+   * - buffer network, one 1 MOhm unit of r1
+     - 0.43
+   * - buffer network, one 1 MOhm unit of r2
+     - 0.24
+
+The share of each block is measured by ``make offset-terms``: each of the 30 samples is run again
+with the kit's mismatch switch cleared inside every block but one.
+
+@OFFSET_TERMS@
+
+Gain against supply
+-------------------
+
+The first channel's gain rose 15 % from 1.62 to 1.98 V. The gain testbench at tt read 0.458 V
+against 0.527 V at 20 fF (commit 602a502, ``signoff sim signoff/spanull.toml gain --corner tt
+--at vdd=1.62,1.98``). The reference swing, a fixed fraction of vdd, was the first suspect, but the
+quad is fully switched by either swing. The front end's charge gain moved by 0.2 %, while the
+multiplier's tail current moved by 12.7 % (12.33 against 13.90 uA), because the bias core's current
+rose 3.9 % and the output sinks added 6 % through drain-induced barrier lowering, their drains
+following the receiving PMOS diodes.
+
+The core and the output sinks are now cascoded, and the sink currents move 0.9 % from 1.62 to
+1.98 V at every corner. What is left comes from the multiplier's tail, whose drain follows vocm
+(0.48 vdd): the tail current moves 3.3 % and the static gain of the multiplier and buffer 6.1 %
+(noise testbench's static gain at tt, 26.24 against 27.85).
+
+@GAIN_SUPPLY@
+
+Calibration and acquisition
+---------------------------
+
+The ready testbench injects the null testbench's offsets (+20 mV in series with one signal-pair gate
+and -20 mV on the multiplier's refp) into a channel whose sensor moves at 10 Hz until the carrier
+returns. ready_us is the latest of the ready pin, the output's last entry within 5 mV of its final
+value and the last reference period in which the loop residual at the signal input exceeds 1 mV.
+At ss_cold the fast loop settles within 1 mV 115 us after enable, whatever the acquisition code,
+and stays there through the release of the pseudo-resistors and the switch to track.
+``make dr14`` gives the margin that each code keeps between that point and the end of fast mode:
+
+@ACQUISITION@
+
+Every code from acq = 0 keeps at least 70 us, about three fast time constants at ss_cold, so the
+acquisition count N = 16 + 4 acq is kept. The testbenches run at acq = 3 (ready at 475 us), and the
+ready time for code acq is 355 + 40 acq us, so every code meets 1 ms and codes 0 to 3 meet 500 us.
+With the compensator's bias sink a tenth as wide (the planted fault), the residual is still
+11 mV when the run ends and the ready row reads 1195 us at tt.
+
+Runs kept out of CI
+-------------------
+
+@RECORDS@
+
+Crossings
+---------
+
+@CROSSINGS@
+
+Drawn core
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area (um2)
+     - Devices matched by LVS
+     - Notes
+   * - spanull_multiplier
+     - 117,018
+     - 27 devices, 14 ports
+     - signal pair 8 + 8 units and quad 4 x 4 units in common centroid; loads as four series segments
+       and low-pass arms as two, each pair interdigitated with dummies; 72 MIM plates
+   * - spanull_compensator
+     - 92,122
+     - 59 devices, 12 ports
+     - fast and track quads each a 2 x 4 common-centroid array with dummies; 55 + 1 MIM plates
+
+Magic extracts about 5.8 pF between the multiplier's outp and outn in addition to the 72 MIM
+devices, the metal4 over metal3 overlap inside each plate counted again beside the MIM itself. It
+adds about 4 % to the low-pass capacitor in every extracted run. The series segments add about
+0.4 % to each load and 0.3 % to each arm, from the extra contact heads.

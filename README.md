@@ -75,8 +75,10 @@ Every figure comes from the schematic netlists (hand-written SPICE with estimate
 
 ![Channel output at typical](doc/channel_output.png)
 
-The plot shows the output at typical from enable through 20 fF at 100 Hz (acq = 3). It was written
-by `make sim` on the sources of commit 5c64e9d.
+The plot shows the output at typical from enable through 20 fF at 100 Hz (acq = 3), with every
+block simulated from its schematic. It was written by `make sim` on the circuits of commit 775e7e9.
+Before ready the output is not defined: at enable the buffer's output stage switches on before its
+own bias has settled, so the output rises towards the supply for about 10 us.
 
 ## Set-up
 
@@ -104,4 +106,4 @@ design notes record them:
 | `make dr8` | the compensator's fast-branch leakage in track mode |
 | `make dr9` | a 1 mV tone at 100 Hz at a signal-pair gate |
 | `make dr14` | the ready testbench at ss_cold for acq 0 to 3 |
-| `make crossings` | block testbenches, offset, noise and gain at the crossings of process, supply, temperature and passives |
+| `make crossings` | block testbenches, offset and noise with its static gain at the crossings of process, supply, temperature and passives |
