@@ -16,6 +16,40 @@ Divider switch leakage
    W = 2 um, L = 0.35 um switches, with the reference attenuator fed from a kit buffer, bring the
    block to 1 nA in power-down.
 
+Bias currents that followed the supply
+   The channel's gain rose 15 % from 1.62 to 1.98 V at tt (0.458 against 0.527 V at 20 fF in the
+   gain testbench, commit 602a502). The reference swing was not the cause: the front end's charge
+   gain moved by 0.2 %, while the multiplier's tail current moved by 12.7 %. The bias core's current
+   rose 3.9 % and the output sinks, whose drains follow the receiving PMOS diodes and so the supply,
+   added 6 % by drain-induced barrier lowering, which a longer channel hardly reduces in weak
+   inversion (still 3.6 % at L = 8 um). Every NMOS of the core and every output sink now sits under a
+   cascode whose gate comes from a replica over a 200 kOhm resistor of the core's type, so their
+   drains stay near 0.2 V. The sink currents now move 0.9 % from 1.62 to 1.98 V at every corner.
+
+Zero-current operating point with the cascodes
+   With the cascodes the operating point found the core off at tt and 1.62 V: the cascode gate is
+   fed from the PMOS mirror, which conducts only once the core runs, and the start-up sense device
+   (a quarter of m1 on ng) held the sense node low while ng floated at 0.22 V. The start-up kick now
+   pulls the PMOS gates to vss rather than into ng, a weak pull-up (two PMOS of W = 0.42 um,
+   L = 8 um in series, 0.4 to 1.1 uA) holds the sense node high, and the sense device is four units
+   of m1, so the operating point finds the core on at tt, ss_cold and ff_hot at 1.62 and 1.98 V. At
+   ff and 1.62 V, a crossing that no sign-off corner covers, the operating point of the bias block
+   alone still finds the core off with ng floating at 0.34 V. Every transient start finds it on.
+
+Start-up sensed on the cascode gate
+   Moving the sense device's gate from ng to the cascode gate, which rises only while m5 carries
+   current, made the off state impossible, but the operating point then failed to converge at
+   ss_cold in nine of 30 mismatch samples. ngspice fell back to a transient operating point, which
+   left the integrator unsettled, and the offset row read -512 mV (sign-off run of commit 7f15a3b).
+   The sense device is back on ng.
+
+Gain low after the cascodes
+   The sinks had run about 4 % above the core's current at tt through their drain-induced barrier
+   lowering, and the core itself sat at 0.93 uA. With the cascodes the channel's amplitude fell to
+   0.471 V at tt and 0.408 V at ss_cold, 8 mV above the amplitude row's limit (gain testbench on
+   the extracted core, commit 775e7e9). The core's resistor is shortened from L = 71 um to
+   L = 67.3 um, which restores 0.985 uA at tt and raises every current and the gain by 5.7 %.
+
 Output buffer
 -------------
 

@@ -58,11 +58,35 @@ rose 3.9 % and the output sinks added 6 % through drain-induced barrier lowering
 following the receiving PMOS diodes.
 
 The core and the output sinks are now cascoded, and the sink currents move 0.9 % from 1.62 to
-1.98 V at every corner. What is left comes from the multiplier's tail, whose drain follows vocm
-(0.48 vdd): the tail current moves 3.3 % and the static gain of the multiplier and buffer 6.1 %
-(noise testbench's static gain at tt, 26.24 against 27.85).
+1.98 V at every corner. What is left comes mostly from the multiplier's tail, whose drain follows
+vocm (0.48 vdd), and moves its current by 3.3 %. The cascodes also removed the 4 % by which the
+sinks had run above the core's current, so the core's resistor is shortened to bring the core back
+near 1 uA and to centre the amplitude between the corners.
 
-@GAIN_SUPPLY@
+.. list-table:: Channel gain at tt against supply
+   :header-rows: 1
+
+   * - Run
+     - 1.62 V
+     - 1.98 V
+     - Change
+   * - gain testbench, 20 fF at 100 Hz, commit 602a502
+     - 0.458 V
+     - 0.527 V
+     - +15.1 %
+   * - noise testbench's static channel gain, commit 602a502
+     - 23.68 mV/fF
+     - 27.17 mV/fF
+     - +14.7 %
+   * - noise testbench's static channel gain, commit 7f15a3b
+     - 24.81 mV/fF
+     - 26.31 mV/fF
+     - +6.0 %
+
+The last row comes from ``signoff sim signoff/spanull.toml noise --corner tt --at vdd=1.62,1.98``.
+The gain testbench itself was not run at 1.62 and 1.98 V on the final circuit, because two channels
+over 2.55 ms with the extracted core take about 40 CPU minutes a run. The amplitude at each corner
+is in the README's results table.
 
 Calibration and acquisition
 ---------------------------
@@ -71,17 +95,49 @@ The ready testbench injects the null testbench's offsets (+20 mV in series with 
 and -20 mV on the multiplier's refp) into a channel whose sensor moves at 10 Hz until the carrier
 returns. ready_us is the latest of the ready pin, the output's last entry within 5 mV of its final
 value and the last reference period in which the loop residual at the signal input exceeds 1 mV.
-At ss_cold the fast loop settles within 1 mV 115 us after enable, whatever the acquisition code,
-and stays there through the release of the pseudo-resistors and the switch to track.
-``make dr14`` gives the margin that each code keeps between that point and the end of fast mode:
+The fast loop settles within 1 mV well before the end of fast mode and stays there through the
+release of the pseudo-resistors and the switch to track. ``make dr14`` gives the margin that each
+code keeps between that point and the end of fast mode at ss_cold:
 
-@ACQUISITION@
+.. list-table:: Acquisition at ss_cold (make dr14 on the circuits of commit 838c4d2, before the
+   bias core was brought back to 1 uA, with the compensator extracted and the multiplier's schematic)
+   :header-rows: 1
 
-Every code from acq = 0 keeps at least 70 us, about three fast time constants at ss_cold, so the
+   * - acq
+     - Ready pin (us)
+     - Residual settled (us)
+     - Fast mode ends (us)
+     - Margin (us)
+   * - 0
+     - 355
+     - 115
+     - 185
+     - 70
+   * - 1
+     - 395
+     - 115
+     - 225
+     - 110
+   * - 2
+     - 435
+     - 115
+     - 265
+     - 150
+   * - 3
+     - 475
+     - 115
+     - 305
+     - 190
+
+In the final sign-off run (the README's table) the ready testbench at acq = 3 reads
+residual_settled_us of 85 us at tt, 125 us at ss_cold and 75 us at ff_hot. Fast mode ends at times
+set by the sequencer alone, so with the later 125 us the margin at ss_cold is 60 us for acq = 0 and
+grows by 40 us a code. Every code keeps at least two fast time constants at ss_cold, so the
 acquisition count N = 16 + 4 acq is kept. The testbenches run at acq = 3 (ready at 475 us), and the
 ready time for code acq is 355 + 40 acq us, so every code meets 1 ms and codes 0 to 3 meet 500 us.
-With the compensator's bias sink a tenth as wide (the planted fault), the residual is still
-11 mV when the run ends and the ready row reads 1195 us at tt.
+With the compensator's bias sink a tenth as wide (the planted fault), the residual is still 11 mV
+when the run ends and the ready row reads 1195 us at tt (a hand run of the patched copy on the
+circuits of commit 838c4d2, before the bias core was brought back to 1 uA).
 
 Runs kept out of CI
 -------------------

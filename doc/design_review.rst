@@ -134,7 +134,8 @@ Findings
        amplitude row.
      - moderate
      - The cause is the bias current, not the reference swing: the sinks' drains follow the supply.
-       The core and the sinks are cascoded.
+       The core and the sinks are cascoded, and the core's resistor brings the current back near
+       1 uA, which centres the amplitude between the corners.
      - Now: gain bench at every corner; the gain at 1.62 and 1.98 V at tt is in the design notes.
    * - DR16
      - A layout fault that only breaks the common centroid keeps every net, so no check can catch it.

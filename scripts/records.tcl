@@ -36,7 +36,8 @@ proc template {{views drawn}} {
     if {[info exists template_header]} return
     cd $root
     set flags [expr {$views eq "schematic" ? "--schematic" : ""}]
-    set out [file join build records signoff]
+    global name
+    set out [file join build records $name signoff]
     exec signoff sim signoff/spanull.toml offset --corner tt --samples 0 {*}$flags --out $out >@ stdout 2>@ stderr
     set folder [file join $root $out spec offset tt]
     set deck [slurp [file join $folder run.sp]]
