@@ -16,7 +16,7 @@ common-mode amplifier injects through its two capacitors, so their mismatch is a
 carrier phase, the carrier-on term. The offset testbench adds that term, taken from a 100 kHz
 small-signal run at dC = 0, to the mean of its four DC operating points.
 
-Three changes brought the row from 16.8 mV to about 7 mV (mean plus three sigma, 30 samples):
+Three changes brought the row from 16.8 mV to about 8 mV (mean plus three sigma, 30 samples):
 
 - the input common-mode pair is 3 pF a side, one 1.5 pF plate on each MIM level with the electrode
   on the shared middle plate, which cuts the carrier-on term by the square root of two;
@@ -44,7 +44,36 @@ Sensitivity of the output to 1 % on one device at tt (offset testbench, no misma
 The share of each block is measured by ``make offset-terms``: each of the 30 samples is run again
 with the kit's mismatch switch cleared inside every block but one.
 
-@OFFSET_TERMS@
+.. list-table:: Offset testbench over 30 samples, commit 8393530 (``signoff sim signoff/spanull.toml
+   offset --samples 30``, the circuits of the sign-off run)
+   :header-rows: 1
+
+   * - Corner
+     - offset_mv, one sigma
+     - DC terms, one sigma
+     - Carrier-on term, one sigma
+     - Worst of mean and three sigma
+   * - tt
+     - 2.25 mV
+     - 1.43 mV
+     - 1.61 mV
+     - -7.6 mV
+   * - ss_cold
+     - 2.19 mV
+     - 1.48 mV
+     - 1.39 mV
+     - -6.8 mV
+   * - ff_hot
+     - 2.47 mV
+     - 1.52 mV
+     - 1.85 mV
+     - -8.1 mV
+
+The split of the DC terms among the blocks was not recorded on these circuits: ``make
+offset-terms`` was started but stopped before it finished, to leave the machine to the sign-off
+run. It stays an open item. The buffer's own share, measured on its own while it was resized, is
+0.54 to 0.65 mV one sigma at the three corners, and the loads' share is estimated at 0.8 mV from
+their sensitivity and the kit's resistor mismatch.
 
 Gain against supply
 -------------------
@@ -142,12 +171,32 @@ circuits of commit 838c4d2, before the bias core was brought back to 1 uA).
 Runs kept out of CI
 -------------------
 
-@RECORDS@
+``make dr8`` (commit 7f15a3b, the compensator's schematic): the fast branch's leakage in track mode
+is 0.0014 of the track current at tt, 0.00011 at ss_cold and 0.026 at ff_hot, against the tenth
+that the plan allows.
+
+``make dr9`` (circuits of commit 838c4d2, compensator extracted, multiplier schematic): 1 mV at
+100 Hz at a signal-pair gate leaves 3.8 uV at 100 Hz at the output, 48 dB below the tone at the gate
+and 76 dB below what the static-reference path (gain 24.3) would pass.
+
+Cp imbalance (the second part of ``make dr2``, on a working copy before commit 838c4d2 while the
+buffer was being resized): 30 fF more on one electrode at Cp = 3 pF moves the output by 0.16 mV at
+tt, 5.5 uV per fF of imbalance, because the input common-mode loop holds the electrodes' carrier
+swing near 3 mV.
+
+Not run to the end on the final circuits: the carrier-on transient over 10 samples against the
+offset testbench (first part of ``make dr2``), ``make dr7`` and ``make crossings``. Each was started
+and stopped unfinished to leave the machine to the sign-off run, and each stays an open item.
 
 Crossings
 ---------
 
-@CROSSINGS@
+The crossings (ss at 70 C and 1.62 V, ff at 0 C and 1.98 V, ff at 70 C and 1.62 V, ss with
+resistors and capacitors low, ff with resistors and capacitors high) are run by ``make crossings``,
+which was not run to the end on the final circuits. A hand run of the bias block alone at ss and
+70 C and at ff and 0 C, at 1.62 and 1.98 V, found the core on and its currents within 0.9 % across
+the supply. At ff, 70 C and 1.62 V the bias block's operating point alone finds the core off (see
+the design failures). These stay an open item.
 
 Drawn core
 ----------
