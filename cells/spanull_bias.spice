@@ -39,7 +39,7 @@ xmoffn ng enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd
 xmpre su bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum precharge switch
 xcsu vdd su sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 0.2 pf, follows a supply ramp
 xmsd su ng vss vss sky130_fd_pr__nfet_01v8 w=160 l=2 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ four units of m1, ends the kick against the pull-up
-xmsu su vss supu vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, under 1 ua, so an operating point with no core current keeps the kick on
+xmsu su vss supu vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, 0.4 to 1.1 ua, so an operating point with no core current keeps the kick on
 xmsu2 supu vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ second of the series
 xmkick pg su kick vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ limits the kick to tens of ua
 xmken kick bias_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opens the kick path in power-down, long for low leakage
