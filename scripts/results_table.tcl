@@ -28,8 +28,10 @@ proc rows_of {config} {
     return $names
 }
 
+# every configuration in signoff/, or those named on the command line
 set configs [lsort [glob -directory [file join $root signoff] *.toml]]
 set configs [lmap path $configs {expr {[string match *.limits.toml $path] ? [continue] : "signoff/[file tail $path]"}}]
+if {[llength $argv]} { set configs $argv }
 
 set lines {}
 set stamps {}
