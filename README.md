@@ -39,9 +39,40 @@ and the loads and low-pass arms are interdigitated resistor pairs.
 ## Results
 
 <!-- results begin -->
-From `make test` (`signoff run` on each configuration) at commit 8393530, finished 2026-12-21 02:06 UTC. Verdicts: spanull_compensator PASS, spanull_multiplier PASS. The run of `signoff/spanull.toml` at the same commit had not finished when this table was written, so the channel's rows are not in it yet; `make results` writes them once `make test` has finished.
+From `make test` (`signoff run` on each configuration) at commit 8393530, finished 2026-12-21 02:39 UTC. Verdicts: spanull OPEN, spanull_compensator PASS, spanull_multiplier PASS.
 
 "Extracted core" marks a figure simulated with the drawn multiplier and compensator extracted from their layout; the other blocks are hand-written schematics with estimated wire loads. Open items are listed in `signoff/pending`.
+
+### spanull (OPEN)
+
+| Row | Limit | Worst | Unit | Where | Netlist | Status |
+|---|---|---|---|---|---|---|
+| Gain change between Cp of 0 and 3 pF, whole channel with the extracted core | at most 1 | 0.044188 | dB | ff_hot | schematic | met on the schematic |
+| Output offset from mid-supply after calibration, mean plus three sigma over mismatch | at least -15, at most 15 | -8.0679 | mV | ff_hot, 3sigma of 30 samples | schematic | met on the schematic |
+| Enable to ready, +-20 fF at 10 Hz until the carrier is restored, output within 5 mV of final | at most 1000 | 475 | us | tt | schematic | met on the schematic |
+| Equivalent input noise over 10 Hz to 1 kHz, Cp = 3 pF (estimate from .noise) | at most 10 | 5.7614 | aF | ss_cold | schematic | met on the schematic |
+| Buffer output headroom to the upper rail into 10 kOhm and 20 pF at 1.62 V | at most 200 | 37.444 | mV | ss_cold vdd=1.62 | schematic | met on the schematic |
+| Buffer output headroom to the lower rail into 10 kOhm and 20 pF at 1.62 V | at most 200 | 9.1891 | mV | ff_hot vdd=1.62 | schematic | met on the schematic |
+| Active supply current | at most 440 | 263.07 | uA | tt | schematic | met on the schematic |
+| Power-down supply current | at most 2 | 0.075018 | uA | ff_hot | schematic | met on the schematic |
+| Enable to ready, stretch goal | at most 500 | 475 | us | tt | schematic | met on the schematic (stretch) |
+| Equivalent input noise, stretch goal | at most 5 | 5.7614 | aF | ss_cold | schematic | missed on the schematic (stretch) |
+| Output amplitude at 20 fF and 100 Hz, Cp of 0 and 3 pF, typical corner | at least 0.45, at most 0.55 | 0.49306 | V | tt | schematic | met on the schematic |
+| Output amplitude at 20 fF and 100 Hz, Cp of 0 and 3 pF | at least 0.4, at most 0.6 | 0.4272 | V | ss_cold | schematic | met on the schematic |
+| Imbalance left at the multiplier signal input after calibration, with +20 mV injected there and -20 mV on its reference | at least -1, at most 1 | -0.23576 | mV | ff_hot | schematic | met on the schematic |
+| Lower -3 dB edge of the output (model) | at most 10 |  | Hz |  |  | not measured |
+| Upper -3 dB edge of the output (model) | at least 1000 |  | Hz |  |  | not measured |
+| High-pass corner of the compensation loop in track mode | at most 2 | 0.93973 | Hz | ff_hot | schematic | met on the schematic |
+| Phase margin of the charge amplifier loop, Cp of 0 and 3 pF | at least 45 | 80.21 | deg | ss_cold | schematic | met on the schematic |
+| Phase margin of the front-end output and input common-mode loops | at least 45 | 60.171 | deg | ff_hot | schematic | met on the schematic |
+| Phase margin of the offset compensation loop, fast-acquire and track | at least 45 | 83.992 | deg | ss_cold | schematic | met on the schematic |
+| Phase margin of the output buffer with 10 kOhm and 20 pF | at least 45 | 68.819 | deg | ff_hot | schematic | met on the schematic |
+| Enable to bias current within 5% of final, constant-gm bias with start-up | at most 20 | 9.3106 | us | ss_cold | schematic | met on the schematic |
+| Demodulated gain at 100 Hz, model against transistors | at most 0.5 |  | dB |  |  | not measured |
+| Self-checking sequencer bench around the channel model, failures | at most 0 |  |  |  |  | not measured |
+| Sequencer outputs unknown after reset, in Icarus | at most 0 |  |  |  |  | not measured |
+| Routing, DRC and antenna violations of the sequencer through the stock OpenROAD flow | at most 0 |  |  |  |  | not measured |
+| Worst setup and hold slack of the sequencer at the slow and fast corners with 5% derate | at least 0 |  | ns |  |  | not measured |
 
 ### spanull_compensator (PASS)
 
@@ -54,30 +85,6 @@ From `make test` (`signoff run` on each configuration) at commit 8393530, finish
 | Row | Limit | Worst | Unit | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
 | Imbalance left at the multiplier signal input after calibration, +20 mV injected there and -20 mV on its reference, multiplier extracted | at least -1, at most 1 | -0.22997 | mV | ff_hot | extracted core | met |
-
-### spanull, hand runs at commit 8393530
-
-These figures come from `signoff sim signoff/spanull.toml BENCH` on the circuits of commit 8393530,
-with the multiplier and compensator extracted. They are not a sign-off.
-
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| Output offset after calibration, mean plus three sigma of 30 samples | at most 15 mV | -8.07 mV | ff_hot |
-| Equivalent input noise (estimate from .noise) | at most 10 aF | 5.76 aF | ss_cold |
-| Enable to bias current within 5 % of final | at most 20 us | 9.31 us | ss_cold, supply ramp |
-| Phase margin of the compensation loop, fast and track | at least 45 deg | 83.99 deg | ss_cold |
-| High-pass corner of the compensation loop in track | at most 2 Hz | 0.94 Hz | ff_hot |
-| Phase margin of the charge amplifier loop | at least 45 deg | 80.21 deg | ss_cold |
-| Phase margin of the front-end common-mode loops | at least 45 deg | 60.17 deg | ff_hot |
-| Phase margin of the output buffer | at least 45 deg | 68.82 deg | ff_hot |
-| Buffer headroom to the upper rail at 1.62 V | at most 200 mV | 37.4 mV | ss_cold |
-| Buffer headroom to the lower rail at 1.62 V | at most 200 mV | 9.19 mV | ff_hot |
-
-The gain and ready rows ran in the sign-off run of commit 7f15a3b, whose circuits differ from
-these only in the bias start-up's sense device: amplitude 0.429 to 0.570 V over the corners
-(0.495 V at tt), Cp gain change at most 0.044 dB, ready 475 us at every corner. That run failed the
-offset row at ss_cold (-512 mV from unconverged operating points), which is why the sense device
-changed (see the design failures).
 
 <!-- results end -->
 
