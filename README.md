@@ -41,7 +41,7 @@ and the loads and low-pass arms are interdigitated resistor pairs.
 <!-- results begin -->
 From `make test` (`signoff run` on each configuration) at commit 8393530, finished 2026-12-21 02:39 UTC. Verdicts: spanull OPEN, spanull_compensator PASS, spanull_multiplier PASS.
 
-"Extracted core" marks a figure simulated with the drawn multiplier and compensator extracted from their layout; the other blocks are hand-written schematics with estimated wire loads. Open items are listed in `signoff/pending`.
+"Extracted core" marks a figure simulated with the drawn multiplier and compensator extracted from their layout. In the channel's table signoff marks every figure "schematic", because the bias, front end and buffer are still hand-written schematics with estimated wire loads; its testbenches simulate the multiplier and compensator extracted from their layout (signoff's notes in that run name only the bias, front end, buffer and kit buffers as simulated with no layout). Open items are listed in `signoff/pending`.
 
 ### spanull (OPEN)
 
