@@ -72,7 +72,7 @@ set date [clock format [tcl::mathfunc::max {*}$stamps] -format "%Y-%m-%d %H:%M U
 set commit [string trim [exec git -C $root rev-parse --short HEAD]]
 set dirty [expr {[string trim [exec git -C $root status --porcelain --untracked-files=no -- cells bench layout rtl signoff tests Makefile]] ne "" ? " with uncommitted changes to its sources" : ""}]
 set head [list "From \`make test\` (\`signoff run\` on each configuration) at commit $commit$dirty, finished $date. Verdicts: [join $verdicts {, }]." "" \
-    "\"Extracted core\" marks a figure simulated with the drawn multiplier and compensator extracted from their layout; the other blocks are hand-written schematics with estimated wire loads. Open items are listed in \`signoff/pending\`."]
+    "\"Extracted core\" marks a figure simulated with the drawn multiplier and compensator extracted from their layout. In the channel's table signoff marks every figure \"schematic\", because the bias, front end and buffer are still hand-written schematics with estimated wire loads; its testbenches simulate the multiplier and compensator extracted from their layout (signoff's notes in that run name only the bias, front end, buffer and kit buffers as simulated with no layout). Open items are listed in \`signoff/pending\`."]
 
 set readme [slurp [file join $root README.md]]
 set begin "<!-- results begin -->"
