@@ -12,13 +12,15 @@ gain: output amplitude at 20 fF and 100 Hz with Cp of 0 and 3 pF
 .include stimulus.spice
 
 .param vdd=1.8
-* signal starts after ready (acq = 0 gives ready near 0.36 ms); the quarter period then ends on its peak
-.param tsig=0.45m tpeak={tsig+2.5m} tstop={tsig+2.55m}
-.csparam tsig={tsig}
+* acq = 0 returns the carrier near 0.2 ms and raises ready near 0.36 ms. The sensor follows a
+* cosine whose peak comes 0.75 ms after the carrier returns, when the low-pass (tau 110 us at ss_cold)
+* has settled, so the run stops at 1 ms instead of a quarter period after a later start.
+.param tpeak=0.95m tstop={tpeak+0.05m}
+.csparam tpeak={tpeak}
 .csparam supply={vdd}
 
 ven ensrc 0 pwl(0 0 5u 0 5.005u {vdd})
-vsig dcin 0 sin(0 20 100 {tsig})
+bsig dcin 0 v = 20*cos(2*pi*100*(time - {tpeak}))
 
 * one sequencer drives both channels
 rref refsrc ref 50
@@ -41,7 +43,7 @@ xs3 pm3 sp3 sn3 dcin 0 spanull_sensor cp=3p
 rl3 out3 midbench 10k
 cl3 out3 0 20p
 
-.save v(out0) v(out3) v(ready)
+.save v(out0) v(out3) v(ready) v(park)
 .tran 0.1u {tstop} 0 0.2u
 .include gain_measure.spice
 .end

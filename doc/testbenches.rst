@@ -32,9 +32,13 @@ Channel testbenches
      - Circuit and measurement
      - Figures
    * - gain
-     - Two channels at Cp = 0 and 3 pF from enable (acq = 0). 20 fF at 100 Hz starts at
-       0.45 ms, after ready. The amplitude is the output at the first peak less the level before
-       the signal, each averaged over ten carrier periods.
+     - Two channels at Cp = 0 and 3 pF from enable (acq = 0). The sensor follows a 20 fF cosine
+       at 100 Hz whose peak comes at 0.95 ms, 0.75 ms after the carrier returns, when the
+       low-pass has settled at every corner. The amplitude is the output at the peak less the
+       rest level over the track period (calibrated, just before the carrier returns), each
+       averaged over ten carrier periods. With the sensor still, the rest level over the track
+       period lay within 0.06 mV of the output after ready at tt, and the figures of a run to
+       1 ms agreed with those of the earlier run to 2.95 ms within 0.01 mV.
      - amplitude_v (each Cp), cp_change_db (absolute)
    * - null
      - The channel wired block by block, with +20 mV in series with one signal-pair gate and
