@@ -38,7 +38,7 @@ Channel testbenches
        rest level over the track period (calibrated, just before the carrier returns), each
        averaged over ten carrier periods. With the sensor still, the rest level over the track
        period lay within 0.06 mV of the output after ready at tt, and the figures of a run to
-       1 ms agreed with those of the earlier run to 2.95 ms within 0.01 mV.
+       1 ms at tt agreed with those of the earlier run to 2.95 ms within 0.02 mV.
      - amplitude_v (each Cp), cp_change_db (absolute)
    * - null
      - The channel wired block by block, with +20 mV in series with one signal-pair gate and
