@@ -7,7 +7,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 set folder [file join $root build offset_terms]
 set samples 30
-set jobs 6
+set jobs [expr {[info exists env(JOBS)] ? $env(JOBS) : 6}]
 set corners {tt ss_cold ff_hot}
 set blocks {spanull_bias spanull_frontend spanull_multiplier spanull_compensator spanull_buffer}
 set figures {offset_mv dc_offset_mv carrier_offset_mv}
@@ -53,7 +53,7 @@ cd $root
 set runs {}
 foreach corner $corners {
     set out [file join build offset_terms signoff]
-    exec signoff sim signoff/spanull.toml offset --corner $corner --samples $samples --schematic --out $out >@ stdout 2>@ stderr
+    exec signoff sim signoff/spanull.toml offset -j $jobs --corner $corner --samples $samples --schematic --out $out >@ stdout 2>@ stderr
     set source [file join $root $out spec offset]
     for {set sample 1} {$sample <= $samples} {incr sample} {
         set from [file join $source ${corner}_sample_$sample]

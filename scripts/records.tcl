@@ -13,7 +13,7 @@
 # then the testbench with its own copies of models and cells left out.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set jobs 6
+set jobs [expr {[info exists env(JOBS)] ? $env(JOBS) : 6}]
 
 proc slurp {path} {
     if {![file exists $path]} { error "missing $path" }
@@ -38,7 +38,7 @@ proc template {{views drawn}} {
     set flags [expr {$views eq "schematic" ? "--schematic" : ""}]
     global name
     set out [file join build records $name signoff]
-    exec signoff sim signoff/spanull.toml offset --corner tt --samples 0 {*}$flags --out $out >@ stdout 2>@ stderr
+    exec signoff sim signoff/spanull.toml offset -j $jobs --corner tt --samples 0 {*}$flags --out $out >@ stdout 2>@ stderr
     set folder [file join $root $out spec offset tt]
     set deck [slurp [file join $folder run.sp]]
     set end [string first ".include cells.spice" $deck]
