@@ -6,7 +6,7 @@ rtl_sources := rtl/spanull_sequencer.sv
 drawn := spanull_multiplier spanull_compensator
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all rtl layout layout-png sim test measure-tests dr2 dr3 dr7 dr8 dr9 dr14 crossings offset-terms results clean
+.PHONY: all rtl layout layout-png sim test script-tests dr2 dr3 dr7 dr8 dr9 dr14 crossings offset-terms results clean
 
 all: rtl layout
 
@@ -17,13 +17,22 @@ build/rtl/spanull_sequencer.vvp: $(rtl_sources)
 	iverilog -g2012 -o $@ $(rtl_sources)
 
 # demodulator core from the kit's device generators; Magic writes its cells beside itself
-layout: $(drawn:%=build/layout/%.gds)
+layout: $(drawn:%=build/layout/%.gds) $(drawn:%=build/layout/%.spice)
 
 build/layout/%.gds: layout/%.tcl
 	rm -rf build/layout/$* $@
 	mkdir -p build/layout/$*
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../../$< < /dev/null > magic.log 2>&1
 	test -s $@ || { tail -20 build/layout/$*/magic.log; exit 1; }
+
+# the netlist that the channel's testbenches simulate: Magic's extraction, fingers merged
+build/layout/%.spice: build/layout/%.gds scripts/extract.tcl scripts/merge_fingers.tcl cells/%.spice
+	rm -rf build/layout/$*/extract
+	mkdir -p build/layout/$*/extract
+	cp $< build/layout/$*/extract/
+	cd build/layout/$*/extract && CELL=$* magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../../../scripts/extract.tcl < /dev/null > magic.log 2>&1
+	test -s build/layout/$*/extract/$*.extracted.spice || { tail -20 build/layout/$*/extract/magic.log; exit 1; }
+	tclsh scripts/merge_fingers.tcl build/layout/$*/extract/$*.extracted.spice cells/$*.spice > $@
 
 # pictures of the drawn cells for the documents
 layout-png: layout
@@ -33,11 +42,14 @@ layout-png: layout
 sim: rtl
 	tclsh scripts/channel_sim.tcl
 
-measure-tests:
+# known answers for the testbenches' measurements, the model testbench's fits and the model
+script-tests: rtl
 	tclsh tests/measure_tests.tcl
+	tclsh tests/parameters_tests.tcl
+	tclsh tests/model_tests.tcl
 
 # the configurations run side by side, each in its own folder, and their logs are printed in turn
-test: rtl layout measure-tests
+test: rtl layout script-tests
 	mkdir -p build/logs
 	pids=(); for config in $(configs); do \
 	  signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids+=($$!); \

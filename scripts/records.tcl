@@ -32,7 +32,7 @@ proc spit {path text} {
 # models and netlists as signoff writes them for the offset testbench at tt, with the drawn
 # blocks extracted unless the schematic is asked for
 proc template {{views drawn}} {
-    global root template_header template_cells
+    global root template_header template_cells jobs
     if {[info exists template_header]} return
     cd $root
     set flags [expr {$views eq "schematic" ? "--schematic" : ""}]

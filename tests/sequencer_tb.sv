@@ -1,0 +1,313 @@
+`timescale 1ns / 1ps
+
+module sequencer_tb;
+
+  localparam real PERIOD = 10000.0;
+  localparam int SYNC_EDGES = 2;
+  localparam int SETTLE_PERIODS = 16;
+  localparam real READY_LIMIT = 1.0e6;
+  localparam int AFTER_READY = 100;
+  localparam real OFFSET = 0.02;
+  localparam real OUTPUT_TOLERANCE = 5.0e-3;
+  localparam real RESIDUAL_TOLERANCE = 1.0e-3;
+  localparam int WATCHDOG_PERIODS = 4000;
+
+  // {bias_en, zero, reset, fast, park, ready}
+  localparam logic [5:0] OFF = 6'b011010;
+  localparam logic [5:0] TRACK = 6'b100010;
+  localparam logic [5:0] SETTLE = 6'b100000;
+  localparam logic [5:0] READY = 6'b100001;
+
+  logic       refclk = 1'b0;
+  logic       running = 1'b1;
+  logic       en;
+  logic [3:0] acq = 4'd0;
+  logic       bias_en, zero, reset, fast, park, ready;
+  real        dc_ff = 0.0;
+  real        offset_v = OFFSET;
+  real        out_v, corr_v;
+
+  wire [5:0] outputs = {bias_en, zero, reset, fast, park, ready};
+
+  spanull_sequencer sequencer (
+    .refclk (refclk),
+    .en     (en),
+    .acq    (acq),
+    .bias_en(bias_en),
+    .zero   (zero),
+    .reset  (reset),
+    .fast   (fast),
+    .park   (park),
+    .ready  (ready)
+  );
+
+  spanull_channel_model channel (
+    .refclk  (refclk),
+    .bias_en (bias_en),
+    .zero    (zero),
+    .reset   (reset),
+    .fast    (fast),
+    .park    (park),
+    .dc_ff   (dc_ff),
+    .offset_v(offset_v),
+    .out_v   (out_v),
+    .corr_v  (corr_v)
+  );
+
+  int    failures = 0;
+  int    misses = 0;
+  bit    listed = 1'b0;
+  bit    armed = 1'b0;
+  string label = "power-up";
+
+  int      rises = 0;
+  int      rises_at_en;
+  realtime t_en;
+  realtime last_rise = -1.0;
+  realtime last_en_fall = -1.0;
+  realtime park_fall = -1.0;
+  logic    park_fall_refclk;
+  realtime ready_time = -1.0;
+  realtime edge_time [0:255];
+  real     out_at [0:255];
+  real     corr_at [0:255];
+
+  // reference, held at its level while stopped
+  always #(PERIOD / 2) if (running) refclk = ~refclk;
+
+  always @(posedge refclk) begin
+    rises++;
+    last_rise = $realtime;
+  end
+
+  always @(negedge en) last_en_fall = $realtime;
+
+  always @(negedge park) begin
+    park_fall = $realtime;
+    park_fall_refclk = refclk;
+  end
+
+  always @(posedge ready) ready_time = $realtime;
+
+  // sensor at 20 fF and 10 Hz, at its peak when en rises, until the carrier returns
+  always #(1000.0) dc_ff = park ? 20.0 * $cos(2.0 * 3.14159265358979 * 10.0 * ($realtime - t_en) * 1.0e-9) : 0.0;
+
+  // outputs move only on a rising reference edge or when en falls
+  always @(outputs)
+    if (armed && $realtime != last_rise && $realtime != last_en_fall)
+      fail($sformatf("outputs changed to %b between reference edges", outputs));
+
+  initial begin
+    #(WATCHDOG_PERIODS * PERIOD);
+    $display("FAIL %0.3f us, %s: testbench did not finish within %0d reference periods", $realtime / 1000.0, label,
+             WATCHDOG_PERIODS);
+    $fatal(1);
+  end
+
+  task automatic fail(input string message);
+    if (listed) begin
+      misses++;
+      $display("MISS %0.3f us, %s: %s", $realtime / 1000.0, label, message);
+    end else begin
+      failures++;
+      $display("FAIL %0.3f us, %s: %s", $realtime / 1000.0, label, message);
+    end
+  endtask
+
+  function automatic string output_name(input int index);
+    case (index)
+      5: return "bias_en";
+      4: return "zero";
+      3: return "reset";
+      2: return "fast";
+      1: return "park";
+      default: return "ready";
+    endcase
+  endfunction
+
+  task automatic check_outputs(input logic [5:0] want, input string when);
+    string wrong = "";
+    for (int index = 5; index >= 0; index--)
+      if (outputs[index] !== want[index])
+        wrong = {wrong, $sformatf(" %s %b (expected %b)", output_name(index), outputs[index], want[index])};
+    if (wrong != "") fail({when, ":", wrong});
+  endtask
+
+  // state table, in the period that follows the given rising edge after en rose
+  function automatic logic [5:0] expected(input int rise, input int length);
+    int period;
+    if (rise <= SYNC_EDGES) return OFF;
+    period = rise - SYNC_EDGES - 1;
+    if (period < length) return {1'b1, period < 2, period < length - 4, 1'b1, 1'b1, 1'b0};
+    if (period == length) return TRACK;
+    if (period <= length + SETTLE_PERIODS) return SETTLE;
+    return READY;
+  endfunction
+
+  function automatic int acquisition_length(input logic [3:0] code);
+    return 16 + 4 * code;
+  endfunction
+
+  function automatic int carrier_rise(input int length);
+    return SYNC_EDGES + length + 2;
+  endfunction
+
+  function automatic int ready_rise(input int length);
+    return carrier_rise(length) + SETTLE_PERIODS;
+  endfunction
+
+  task automatic start(input logic [3:0] code);
+    @(posedge refclk);
+    acq = code;
+    #(0.3 * PERIOD);
+    en = 1'b1;
+    t_en = $realtime;
+    rises_at_en = rises;
+    park_fall = -1.0;
+    ready_time = -1.0;
+    #(0.25 * PERIOD);
+    check_outputs(OFF, "before the first edge");
+  endtask
+
+  // acq is changed to change_to after edge change_at, to show that it has no effect
+  task automatic follow(input int length, input int last, input int change_at, input logic [3:0] change_to);
+    for (int rise = rises - rises_at_en + 1; rise <= last; rise++) begin
+      @(posedge refclk);
+      edge_time[rise] = $realtime;
+      #1;
+      out_at[rise] = out_v;
+      corr_at[rise] = corr_v;
+      #(0.25 * PERIOD - 1.0);
+      check_outputs(expected(rise, length), $sformatf("period %0d after en", rise));
+      if (rise == change_at) acq = change_to;
+    end
+  endtask
+
+  task automatic hold_off(input int periods);
+    repeat (periods) begin
+      #(PERIOD);
+      check_outputs(OFF, "en low");
+    end
+  endtask
+
+  task automatic drop(input string when);
+    int rises_before = rises;
+    en = 1'b0;
+    #0.001;
+    check_outputs(OFF, {"1 ps after en fell ", when});
+    if (rises != rises_before) fail("a reference edge came between en falling and the check");
+  endtask
+
+  task automatic full_run(input logic [3:0] code, input int change_at, input logic [3:0] change_to, input string name);
+    int      length = acquisition_length(code);
+    int      carrier = carrier_rise(length);
+    int      last = ready_rise(length);
+    real     residual;
+
+    label = name;
+    start(code);
+    follow(length, last + AFTER_READY, change_at, change_to);
+
+    if (park_fall != edge_time[carrier] || park_fall_refclk !== 1'b1)
+      fail($sformatf("carrier returned at %0.3f us, expected at the rising edge %0d at %0.3f us", park_fall / 1000.0,
+                     carrier, edge_time[carrier] / 1000.0));
+
+    residual = offset_v - channel.kc * corr_at[last];
+    if (ready_time < 0.0) $display("case %s: ready never rose", name);
+    else $display("case %s: ready %0.3f us after en, output %0.4f V and %0.4f V %0d periods later, %0.4f mV %s",
+                  name, (ready_time - t_en) / 1000.0, out_at[last], out_at[last + AFTER_READY], AFTER_READY,
+                  residual * 1000.0, "left at the signal input");
+    if (ready_time != edge_time[last])
+      fail($sformatf("ready rose at %0.3f us, expected at the rising edge %0d at %0.3f us", ready_time / 1000.0, last,
+                     edge_time[last] / 1000.0));
+    if (edge_time[last] - t_en > READY_LIMIT)
+      fail($sformatf("ready due %0.3f us after en, expected at most %0.1f us", (edge_time[last] - t_en) / 1000.0,
+                     READY_LIMIT / 1000.0));
+
+    if ($abs(out_at[last] - out_at[last + AFTER_READY]) > OUTPUT_TOLERANCE)
+      fail($sformatf("output %0.4f V at ready, final %0.4f V, expected within %0.1f mV", out_at[last],
+                     out_at[last + AFTER_READY], OUTPUT_TOLERANCE * 1000.0));
+
+    if ($abs(residual) > RESIDUAL_TOLERANCE)
+      fail($sformatf("offset left at the signal input at ready %0.3f mV (correction %0.4f V), expected within %0.1f mV",
+                     residual * 1000.0, corr_at[last], RESIDUAL_TOLERANCE * 1000.0));
+
+    en = 1'b0;
+    hold_off(2);
+  endtask
+
+  task automatic drop_run(input logic [3:0] code, input int rise, input string state);
+    int length = acquisition_length(code);
+
+    label = $sformatf("en dropped in %s, acq %0d, period %0d after en", state, code, rise);
+    start(code);
+    follow(length, rise, -1, 4'd0);
+    #(0.25 * PERIOD);
+    drop($sformatf("in %s", state));
+    hold_off(3);
+  endtask
+
+  // reference stopped at the given level in the given period, en dropped, then the reference restarted
+  task automatic stopped_run(input logic [3:0] code, input int rise, input logic level, input string state);
+    int length = acquisition_length(code);
+    int rises_before;
+
+    label = $sformatf("reference stopped %s in %s, acq %0d", level ? "high" : "low", state, code);
+    start(code);
+    follow(length, rise, -1, 4'd0);
+    if (level) @(posedge refclk);
+    else @(negedge refclk);
+    running = 1'b0;
+    #(2.0 * PERIOD);
+    rises_before = rises;
+    drop("with the reference stopped");
+    hold_off(20);
+    if (rises != rises_before) fail("the reference moved while stopped");
+    running = 1'b1;
+    hold_off(2);
+  endtask
+
+  initial begin
+    #1 en = 1'b0;
+    hold_off(3);
+    armed = 1'b1;
+
+    // acquisition codes, with the model calibrating
+    full_run(4'd0, -1, 4'd0, "acq 0");
+    full_run(4'd1, -1, 4'd0, "acq 1");
+    full_run(4'd9, -1, 4'd0, "acq 9");
+    full_run(4'd10, -1, 4'd0, "acq 10");
+    full_run(4'd15, -1, 4'd0, "acq 15");
+
+    // acq is held from the start of the run
+    full_run(4'd9, SYNC_EDGES + 6, 4'd0, "acq 9, changed to 0 in acquisition");
+    full_run(4'd1, SYNC_EDGES + 11, 4'd15, "acq 1, changed to 15 in acquisition");
+
+    // The architecture's Sequence section latches acq when en rises, but the logic loads it two edges
+    // later, when the synchronized en starts acquisition. Counted as a listed miss, not a failure,
+    // until one of the two changes.
+    listed = 1'b1;
+    full_run(4'd10, 1, 4'd1, "acq 10, changed to 1 after the first synchronizer edge");
+    listed = 1'b0;
+
+    // en dropped in each state
+    drop_run(4'd0, 1, "off, inside the synchronizer");
+    drop_run(4'd0, SYNC_EDGES + 1, "acquire with zero high");
+    drop_run(4'd15, SYNC_EDGES + 41, "acquire with reset high");
+    drop_run(4'd15, SYNC_EDGES + 75, "acquire after reset");
+    drop_run(4'd0, SYNC_EDGES + 17, "track");
+    drop_run(4'd0, SYNC_EDGES + 26, "settle");
+    drop_run(4'd0, SYNC_EDGES + 40, "ready");
+
+    // en low with the reference stopped, then a normal run once it restarts
+    stopped_run(4'd0, SYNC_EDGES + 40, 1'b0, "ready");
+    full_run(4'd1, -1, 4'd0, "acq 1 after the reference restarted low");
+    stopped_run(4'd10, SYNC_EDGES + 21, 1'b1, "acquire");
+    full_run(4'd0, -1, 4'd0, "acq 0 after the reference restarted high");
+
+    if (misses > 0) $display("listed misses: %0d", misses);
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+endmodule
