@@ -42,11 +42,13 @@ layout-png: layout
 sim: rtl
 	tclsh scripts/channel_sim.tcl
 
-# known answers for the testbenches' measurements, the model testbench's fits and the model
+# known answers for the testbenches' measurements, the model testbench's fits, the model and the
+# finger merge
 script-tests: rtl
 	tclsh tests/measure_tests.tcl
 	tclsh tests/parameters_tests.tcl
 	tclsh tests/model_tests.tcl
+	tclsh tests/merge_tests.tcl
 
 # the configurations run side by side, each in its own folder, and their logs are printed in turn
 test: rtl layout script-tests

@@ -36,7 +36,9 @@ proc ports_of {text cell} {
 
 proc merge {extracted schematic} {
     set text [slurp $extracted]
-    set cell [file rootname [file tail $schematic]]
+    if {![regexp -nocase -line {^\.subckt\s+(\S+)} $text -> cell]} {
+        error "no subcircuit in $extracted"
+    }
     set wanted [ports_of [slurp $schematic] $cell]
     set found [ports_of $text $cell]
     if {[lsort $wanted] ne [lsort $found]} {

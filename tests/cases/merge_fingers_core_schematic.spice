@@ -1,0 +1,2 @@
+.subckt core vdd vss bias in out
+.ends core
