@@ -6,7 +6,7 @@ rtl_sources := rtl/spanull_sequencer.sv
 drawn := spanull_multiplier spanull_compensator
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all rtl layout layout-png sim test script-tests dr2 dr3 dr7 dr8 dr9 dr14 crossings offset-terms results clean
+.PHONY: all rtl layout layout-png sim test script-tests dr2 dr3 dr7 dr8 dr9 dr14 overload crossings offset-terms model-record results clean
 
 all: rtl layout
 
@@ -83,6 +83,10 @@ dr8: rtl
 dr9: rtl
 	tclsh scripts/records.tcl tone
 
+# the channel held at five times full scale for 0.2 ms after ready, and its recovery, at each corner
+overload: rtl
+	tclsh scripts/records.tcl overload
+
 # design review DR14: the ready testbench at ss_cold for acq 0 to 3, with the fast loop's margin
 dr14: rtl
 	tclsh scripts/records.tcl acquisition
@@ -90,6 +94,10 @@ dr14: rtl
 # block testbenches, offset and noise at the crossings of process, supply, temperature and passives
 crossings: rtl
 	tclsh scripts/records.tcl crossings
+
+# the model's band and full-scale linearity at each corner, against the transistor channel at tt
+model-record: rtl layout
+	tclsh scripts/model_record.tcl
 
 # one-sigma output offset of each block alone at each corner
 offset-terms: rtl

@@ -4,10 +4,10 @@ model comparison: the transistor channel at 20 fF and 100 Hz, Cp = 0
 .csparam supply={vdd}
 
 * timing as in the gain testbench: acq = 0, the cosine's peak 0.75 ms after the carrier returns
-.param tpeak=0.95m tstop={tpeak+0.05m}
+.param tpeak=0.95m tstop={tpeak+0.05m} dcpeak=20
 .csparam tpeak={tpeak}
 ven ensrc 0 pwl(0 0 5u 0 5.005u {vdd})
-bsig dcin 0 v = 20*cos(2*pi*100*(time - {tpeak}))
+bsig dcin 0 v = {dcpeak}*cos(2*pi*100*(time - {tpeak}))
 
 rref refsrc ref 50
 ren ensrc en 50

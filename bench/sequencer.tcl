@@ -45,10 +45,8 @@ proc parse {bench log text} {
     foreach line [split $text \n] {
         if {$finished} {
             stop "$bench printed after its \$finish, see $log: $line"
-        } elseif {[regexp {^(FAIL|MISS|UNKNOWN|case) } $line]} {
+        } elseif {[regexp {^(FAIL|UNKNOWN|case) } $line]} {
             puts $line
-        } elseif {[regexp {^listed misses: ([0-9]+)$} $line -> count]} {
-            dict set figures listed_misses $count
         } elseif {[regexp {^(failures|unknown_outputs) = (.*)$} $line -> name value]} {
             if {![regexp {^[0-9]+$} $value]} { stop "$bench printed an unreadable $name, see $log: $line" }
             if {[dict exists $figures $name]} { stop "$bench printed $name twice, see $log" }
@@ -66,7 +64,6 @@ proc parse {bench log text} {
 cd $root
 file mkdir $folder
 set failures 0
-set misses 0
 
 foreach {bench sources} $benches {
     foreach source $sources {
@@ -91,13 +88,11 @@ foreach {bench sources} $benches {
 
     if {![dict exists $figures failures]} { stop "$bench printed no failures, see $log" }
     incr failures [dict get $figures failures]
-    if {[dict exists $figures listed_misses]} { incr misses [dict get $figures listed_misses] }
     if {$bench eq "sequencer_reset_tb"} {
         if {![dict exists $figures unknown_outputs]} { stop "$bench printed no unknown_outputs, see $log" }
         set unknown [dict get $figures unknown_outputs]
     }
 }
 
-if {$misses > 0} { puts "listed misses: $misses (not counted in failures)" }
 puts "failures = $failures"
 puts "unknown_outputs = $unknown"

@@ -37,6 +37,13 @@ module spanull_sequencer (
 
   assign run = en_sync[1];
 
+  // acq is captured on en's own rising edge, so the host may change it once en is high; the count
+  // reads it two reference edges later, after the synchronizer, when it has long settled
+  logic [3:0] acq_at_enable;
+
+  always_ff @(posedge en)
+    acq_at_enable <= acq;
+
   // state and count
   always_comb begin
     state_next   = state;
@@ -47,7 +54,7 @@ module spanull_sequencer (
         count_next = 7'd0;
         if (run) begin
           state_next   = ACQUIRE;
-          periods_next = 7'd16 + {1'b0, acq, 2'b00};
+          periods_next = 7'd16 + {1'b0, acq_at_enable, 2'b00};
         end
       end
       ACQUIRE:

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
-# Channel at the typical corner from enable through 20 fF at 100 Hz, and a PNG of its output.
-# The run folder is build/sim; the plot is written to doc/channel_output.png.
+# Channel at the typical corner from enable through 20 fF at 100 Hz, and PNGs of its output.
+# The run folder is build/sim; the plots are written to doc/channel_output.png and doc/startup.png.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set folder [file join $root build sim]
@@ -84,8 +84,15 @@ plot "channel.dat" using ($1*1e3):2 with lines lw 1.5 title "out", \
      "" using ($1*1e3):6 axes x1y2 with lines dt 2 title "dC", \
      "" using ($1*1e3):($4*0.5) with lines dt 3 title "ready / 2"
 }]
+append script [string map [list @PLOT@ [file join $root doc startup.png]] {
+set output "@PLOT@"
+set xrange [0:1.2]
+set key top right
+plot "channel.dat" using ($1*1e3):2 with lines lw 1.5 title "out", \
+     "" using ($1*1e3):($4*0.5) with lines dt 3 title "ready / 2"
+}]
 set handle [open channel.gp w]
 puts $handle $script
 close $handle
 exec gnuplot channel.gp
-puts "wrote $plot"
+puts "wrote $plot and doc/startup.png"

@@ -7,6 +7,7 @@
 #   tone           1 mV at 100 Hz in series with a signal-pair gate, at tt
 #   acquisition    ready testbench at ss_cold for acq 0 to 3, with the fast loop's margin
 #   fast_leak      the compensator's fast branch leakage in track mode, schematic, each corner
+#   overload       the channel held at five times full scale for 0.2 ms, and its recovery, each corner
 #   crossings      the block testbenches, offset and noise (with its static gain) at the corner
 #                  crossings; the gain transient is left out for its hour of CPU a run
 # Each deck is built like signoff's: its models and netlists (signoff's offset deck at tt),
@@ -208,6 +209,28 @@ proc tone {} {
         [format "against the static-reference path (gain %.2f): %.1f dB" $gain [expr {20 * log10($out / (1000.0 * $gain))}]]]
 }
 
+proc overload {} {
+    global root
+    set base [file join $root build records overload]
+    set lines {}
+    set runs {}
+    set cases [dict create tt [corner tt 1.8 27 nom nom] ss_cold [corner ss 1.62 0 high high] ff_hot [corner ff 1.98 70 low low]]
+    dict for {name corner} $cases {
+        lappend runs [deck [file join $base $name] "overload at $name" $corner overload.sp]
+    }
+    run_all $runs
+    dict for {name corner} $cases {
+        set values [figures [file join $base $name]]
+        set line "$name:"
+        foreach figure {rest_v held_v recovery_us} {
+            append line " $figure = [expr {[dict exists $values $figure] ? [dict get $values $figure] : {none}}]"
+        }
+        if {[dict exists $values error]} { append line " (ngspice failed)" }
+        lappend lines $line
+    }
+    record overload $lines
+}
+
 # ready testbench at ss_cold for the shortest acquisition codes; the loop must be settled when
 # the sequencer leaves fast mode, 17 periods before the ready pin
 proc acquisition {} {
@@ -295,8 +318,8 @@ proc crossings {} {
 }
 
 set name [lindex $argv 0]
-if {$name ni {carrier_on cp_imbalance corp_preset tone acquisition fast_leak crossings}} {
-    puts stderr "usage: records.tcl carrier_on|cp_imbalance|corp_preset|tone|acquisition|fast_leak|crossings"
+if {$name ni {carrier_on cp_imbalance corp_preset tone acquisition fast_leak crossings overload}} {
+    puts stderr "usage: records.tcl carrier_on|cp_imbalance|corp_preset|tone|acquisition|fast_leak|crossings|overload"
     exit 2
 }
 $name

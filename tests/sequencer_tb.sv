@@ -55,8 +55,6 @@ module sequencer_tb;
   );
 
   int    failures = 0;
-  int    misses = 0;
-  bit    listed = 1'b0;
   bit    armed = 1'b0;
   string label = "power-up";
 
@@ -105,13 +103,8 @@ module sequencer_tb;
   end
 
   task automatic fail(input string message);
-    if (listed) begin
-      misses++;
-      $display("MISS %0.3f us, %s: %s", $realtime / 1000.0, label, message);
-    end else begin
-      failures++;
-      $display("FAIL %0.3f us, %s: %s", $realtime / 1000.0, label, message);
-    end
+    failures++;
+    $display("FAIL %0.3f us, %s: %s", $realtime / 1000.0, label, message);
   endtask
 
   function automatic string output_name(input int index);
@@ -283,12 +276,8 @@ module sequencer_tb;
     full_run(4'd9, SYNC_EDGES + 6, 4'd0, "acq 9, changed to 0 in acquisition");
     full_run(4'd1, SYNC_EDGES + 11, 4'd15, "acq 1, changed to 15 in acquisition");
 
-    // The architecture's Sequence section latches acq when en rises, but the logic loads it two edges
-    // later, when the synchronized en starts acquisition. Counted as a listed miss, not a failure,
-    // until one of the two changes.
-    listed = 1'b1;
+    // acq is latched when en rises, before the synchronizer releases the count
     full_run(4'd10, 1, 4'd1, "acq 10, changed to 1 after the first synchronizer edge");
-    listed = 1'b0;
 
     // en dropped in each state
     drop_run(4'd0, 1, "off, inside the synchronizer");
@@ -305,7 +294,6 @@ module sequencer_tb;
     stopped_run(4'd10, SYNC_EDGES + 21, 1'b1, "acquire");
     full_run(4'd0, -1, 4'd0, "acq 0 after the reference restarted high");
 
-    if (misses > 0) $display("listed misses: %0d", misses);
     $display("failures = %0d", failures);
     $finish;
   end

@@ -1,0 +1,384 @@
+Spanull datasheet
+=================
+
+Spanull is a capacitive vibration-sensor readout for SKY130. It drives the proof mass of a MEMS
+differential capacitor with a 100 kHz carrier, converts the sense charge to a voltage, demodulates
+it against the carrier reference and delivers the sensor's motion from DC to about 2 kHz at
+25 mV/fF (0.5 V at 20 fF) about mid-supply. The channel removes its own offset at every enable by
+multiplicative feedback: a second Gilbert multiplier on the same reference senses the unfiltered
+demodulator output, integrates it and drives a correction pair below the forward multiplier's
+quad. With the proof mass parked, calibration takes a count of reference periods set by the
+``acq`` pins, after which ``ready`` rises, within 1 ms for every code. There is no trim.
+
+Block diagram
+-------------
+
+::
+
+   carrier --[carrier gate]-- pm                  +------ compensator <--- refp/refn, fast, zero
+                              |                   |       (100 pF integrator)
+                        Cs1 --+-- Cs2             | corp/corn
+                         |         |              v
+              Cp --- sp  +         +  sn --- front end --- forward multiplier --- RC low-pass --- buffer --- out
+                         \---------/       (charge amp,       | up/un (unfiltered)
+                                            input and output  +-----> compensator
+                                            CM feedback)
+   ref --[kit buffers]--+--> bias block (constant-gm bias, vmid, vocm, reference network) --> refp/refn
+                        +--> sequencer --> bias_en, zero, reset, fast, park, ready
+   en, acq[3:0] --------/
+
+The multiplier and the compensator form the drawn core (117,000 and 92,000 um2, mostly MIM):
+
+.. image:: spanull_multiplier_layout.png
+   :width: 45%
+.. image:: spanull_compensator_layout.png
+   :width: 45%
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Pin
+     - Direction
+     - Function
+   * - ``vdd``, ``vss``
+     - supply
+     - 1.62 to 1.98 V
+   * - ``en``
+     - input
+     - Enable. Low powers the channel down at once, with or without the reference running. Its
+       rise starts calibration, synchronized to ``ref``.
+   * - ``acq[3:0]``
+     - input
+     - Acquisition code: calibration lasts N = 16 + 4 acq reference periods.
+   * - ``ref``
+     - input
+     - Carrier reference, a 0 to vdd square at 100 kHz whose rising edge coincides with the
+       carrier's rising crossing of mid-supply.
+   * - ``carrier``
+     - input
+     - Carrier, 0.8 V peak about mid-supply at 100 kHz, passed to ``pm`` by the carrier gate.
+   * - ``pm``
+     - output
+     - Proof-mass drive: the carrier in operation, mid-supply while parked and in power-down.
+   * - ``sp``, ``sn``
+     - input
+     - Sense electrodes of the two sense capacitors.
+   * - ``out``
+     - output
+     - Demodulated output about mid-supply, for 10 kOhm and 20 pF.
+   * - ``ready``
+     - output
+     - High once the calibrated output is valid.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 16 16 18
+
+   * - Parameter
+     - Min
+     - Max
+     - Unit
+   * - Supply voltage
+     - 1.62
+     - 1.98
+     - V
+   * - Temperature
+     - 0
+     - 70
+     - C
+   * - Sense capacitors Cs1, Cs2 at rest
+     - 1
+     - 1
+     - pF
+   * - Capacitance change dC (full scale)
+     - -20
+     - 20
+     - fF
+   * - Parasitic capacitance of each electrode to vss
+     - 0
+     - 3
+     - pF
+   * - Carrier amplitude at 100 kHz
+     - 0.8
+     - 0.8
+     - V peak
+   * - Output load
+     - 10 kOhm to mid-supply with 20 pF
+     -
+     -
+     -
+
+The host must hold ``en`` low for at least one reference period after the supply is valid, and
+keep ``ref`` running from before ``en`` rises until ``ready``.
+
+Operation
+---------
+
+The front end is a fully differential charge amplifier with 1 pF MIM feedback capacitors and
+pseudo-resistors, so the sense charge 2 dC (Vc - Vx) appears as a differential voltage at the
+carrier. Its input common-mode loop holds the electrodes' carrier swing near 3 mV at any Cp, which
+keeps the gain within 0.05 dB between Cp of 0 and 3 pF. The forward multiplier, a subthreshold
+Gilbert cell, demodulates that voltage against the reference; an RC low-pass near 2 kHz removes the
+carrier harmonics, and a class-AB buffer with a gain of 2.1 drives the output about its own
+mid-supply.
+
+The compensator multiplies the unfiltered demodulator output by the reference a second time and
+integrates the product on a 99 pF capacitor. An imbalance ahead of the quad (front-end offset,
+signal-pair offset) is chopped by the quad and comes back to DC in the compensator, so the loop
+nulls it. The sensor's signal is moved back to the carrier by the second multiplication and is
+not removed, so the passband reaches DC for the sensor's motion. Errors after the quad (loads,
+low-pass, buffer) are outside the loop and make up the calibrated offset.
+
+Start-up sequence
+-----------------
+
+The sequencer counts rising edges of ``ref``. ``en`` low clears every flop at once; its rise is
+synchronized to ``ref``. ``acq`` is latched on the rising edge of ``en`` itself, so it must be
+stable when ``en`` rises and may change afterwards.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 11 11 11 11 11 11
+
+   * - State
+     - Length
+     - bias_en
+     - zero
+     - reset
+     - fast
+     - park
+     - ready
+   * - off
+     - while en is low
+     - 0
+     - 1
+     - 1
+     - 0
+     - 1
+     - 0
+   * - acquire
+     - N periods
+     - 1
+     - first 2 periods
+     - until N - 4
+     - 1
+     - 1
+     - 0
+   * - track
+     - 1 period
+     - 1
+     - 0
+     - 0
+     - 0
+     - 1
+     - 0
+   * - settle
+     - 16 periods
+     - 1
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ready
+     - until en is low
+     - 1
+     - 0
+     - 0
+     - 0
+     - 0
+     - 1
+
+During acquisition the proof mass is parked at mid-supply, the compensator runs on its fast bias
+and the charge amplifier's pseudo-resistors are shorted until 4 periods before track. The carrier
+returns at the rising reference edge that starts the settle state. ``ready`` rises (N + 20) T - t
+after ``en``, where T is the reference period and t (0 to T) is the time from the last rising
+reference edge before ``en`` rises to that rise:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 30 30
+
+   * - acq
+     - N (periods)
+     - Ready after en (us)
+     - Calibration margin at ss_cold (us)
+   * - 0
+     - 16
+     - 350 to 360
+     - 70
+   * - 1
+     - 20
+     - 390 to 400
+     - 110
+   * - 2
+     - 24
+     - 430 to 440
+     - 150
+   * - 3
+     - 28
+     - 470 to 480
+     - 190
+   * - k
+     - 16 + 4 k
+     - 350 + 40 k to 360 + 40 k
+     - 70 + 40 k
+   * - 15
+     - 76
+     - 950 to 960
+     - 670
+
+The margin is the time by which the loop residual at the signal input has settled within 1 mV
+before fast mode ends, from ``make dr14`` on the final circuits (ready testbench at ss_cold,
+null offsets injected). Codes 0 to 3 also meet the 500 us stretch goal. The testbenches run at
+acq = 3.
+
+.. image:: startup.png
+   :width: 80%
+
+The start-up transient at typical (acq = 3, 20 fF at 100 Hz from t = 0, every block from its
+schematic, ``make sim``): before ``ready`` the output is not defined, and at enable it rises towards
+the supply for about 10 us while the buffer's output stage comes up ahead of its bias.
+
+Electrical characteristics
+--------------------------
+
+Over the three sign-off corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and
+capacitors high) and ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low). Cp = 0 unless stated.
+Transistor figures come from the sign-off run named in the table's note, with the multiplier and
+compensator extracted from their layout; model figures come from the real-number model with the
+parameters that the same run measured at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 11 11 11 9 18
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - Output amplitude at 20 fF, 100 Hz, Cp of 0 and 3 pF
+     - @AMP_MIN@
+     - @AMP_TYP@
+     - @AMP_MAX@
+     - V
+     - extracted core
+   * - Gain change between Cp of 0 and 3 pF
+     -
+     - @CP_TYP@
+     - @CP_MAX@
+     - dB
+     - extracted core
+   * - Upper -3 dB edge of the output
+     - @HIGH_MIN@
+     - @HIGH_TYP@
+     - @HIGH_MAX@
+     - Hz
+     - model
+   * - Lower -3 dB edge of the output (gain within 0.02 dB of 100 Hz at 1 Hz)
+     -
+     -
+     - 1
+     - Hz
+     - model
+   * - Model against transistors, demodulated gain at 100 Hz
+     -
+     - @AGREE_TYP@
+     - @AGREE_MAX@
+     - dB
+     - model and extracted core
+   * - Output offset after calibration, mean plus and minus three sigma of 30 samples
+     - @OFF_MIN@
+     -
+     - @OFF_MAX@
+     - mV
+     - extracted core
+   * - Imbalance left at the signal input after calibration (+20 mV injected, -20 mV on refp)
+     - @NULL_MIN@
+     -
+     - @NULL_MAX@
+     - mV
+     - extracted core
+   * - Enable to ready, acq = 3, output within 5 mV of final
+     -
+     - @READY_TYP@
+     - @READY_MAX@
+     - us
+     - extracted core
+   * - Equivalent input noise, 10 Hz to 1 kHz, Cp = 3 pF (estimate from .noise)
+     -
+     - @NOISE_TYP@
+     - @NOISE_MAX@
+     - aF
+     - extracted core
+   * - Output headroom to vdd and to vss into 10 kOhm and 20 pF at 1.62 V
+     -
+     -
+     - @SWING_MAX@
+     - mV
+     - schematic
+   * - Active supply current, tt
+     -
+     - @ACTIVE@
+     -
+     - uA
+     - extracted core
+   * - Power-down supply current, ff_hot
+     -
+     -
+     - @POWERDOWN@
+     - uA
+     - extracted core
+   * - Offset loop high-pass corner in track mode (acts on offsets, not on the signal)
+     - @TRACK_MIN@
+     -
+     - @TRACK_MAX@
+     - Hz
+     - extracted core
+   * - Bias start-up, enable to within 5 % of final
+     -
+     -
+     - @STARTUP_MAX@
+     - us
+     - schematic
+   * - Phase margins: charge amplifier, common-mode loops, compensation loop, buffer
+     - @PM_MIN@
+     -
+     -
+     - deg
+     - extracted core
+
+@TABLE_NOTE@
+
+.. image:: model_gain.png
+   :width: 70%
+
+Gain against frequency from the model, relative to 100 Hz, with each corner's parameters
+(``make model-record``). The band is flat to DC: the offset loop does not see the sensor's signal.
+
+.. image:: model_linearity.png
+   :width: 70%
+
+Linearity from the model at 100 Hz (the fundamental of the output, signed), with the transistor
+channel's output at the cosine's peak at tt for 10, 20 and 40 fF. The output clips near the rails
+beyond about 35 fF at 1.8 V.
+
+.. image:: offset_histogram.png
+   :width: 70%
+
+Calibrated output offset of the 30 mismatch samples at each corner (offset testbench, same run as
+the table).
+
+Figures measured outside CI
+---------------------------
+
+@RECORDS@
