@@ -93,8 +93,13 @@ Findings
      - Sequencer codes N = 8 (acq + 1) gave 80 us of acquisition at acq = 0 and missed 1 ms from
        acq = 10, and flops started unknown with en high at power-up.
      - moderate
-     - N = 16 + 4 acq, acq latched at enable, en synchronized, unused states to off.
-     - Later: sequencer bench at acq 0, 1, 9, 10 and 15, and the reset test in Icarus.
+     - N = 16 + 4 acq, acq latched on the rising edge of en, en synchronized, unused states to
+       off.
+     - Now: sequencer bench (``tests/sequencer_tb.sv``) around the channel model at acq 0, 1, 9,
+       10 and 15, with acq changed after en rises, en dropped in each state and the reference
+       stopped; reset test (``tests/sequencer_reset_tb.sv``); planted fault with the acquisition
+       one period short. The bench first showed acq taken two reference edges after en rose, at
+       the synchronizer's release; acq is now latched on en's own edge.
    * - DR11
      - The carrier-on error is as large as every DC term together (2.9 to 3.4 mV against 3.0 to
        3.3 mV one sigma), and the nominal DC offset is -1.07 mV at tt and -1.32 mV at ss_cold, so
@@ -147,7 +152,8 @@ Findings
        linearity record is a straight line and its 100 Hz gain starts 0.4 dB off.
      - moderate
      - The model's multiplier is a tanh fitted from a block bench at two amplitudes.
-     - Later: model bench at every corner, with the model.
+     - Now: model bench at every corner (gain_error_db); make model-record compares the model's
+       linearity with the transistor channel at 10, 20 and 40 fF at tt.
    * - S1
      - Mismatch of the two input common-mode capacitors injects charge at carrier phase that
        calibration, with the mass parked, cannot remove. By the plan's scaling it is about 20 mV at
@@ -170,5 +176,5 @@ Findings
      - A signed gain change passes a row that has only a maximum however far the gain falls.
      - moderate
      - cp_change_db is an absolute value in dB.
-     - Now: measurement tests with unequal amplitudes in both orders. Later: gain_error_db of the
-       model is defined the same way.
+     - Now: measurement tests with unequal amplitudes in both orders; gain_error_db of the model
+       is defined the same way and ``tests/parameters_tests.tcl`` checks it in both orders.

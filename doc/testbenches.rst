@@ -71,6 +71,18 @@ Channel testbenches
      - The channel in power-down with carrier and reference running, active after ready (acq = 0),
        and in power-down again after en, carrier and reference stop together.
      - powerdown_ua (twice), active_ua
+   * - model
+     - A command (``bench/model.tcl``) that runs three decks side by side at the corner, each with
+       signoff's models and netlists. ``model_static.sp`` holds the reference high: the front end's
+       output in phase with the carrier per fF, its high-pass, the low-pass corner seen at the
+       output, the gain from up - un to the output at 10 Hz, the correction gain against the signal
+       gain, the integrator's rate per volt of up - un in fast and track mode, and the output
+       limits with the multiplier overdriven. ``model_multiplier.sp`` chops 5 and 31 mV of carrier
+       at the signal pair and reads the mean of up - un once the low-pass has settled; the model's
+       tanh amplitude and scale are fitted to the two means. ``model_channel.sp`` is the gain
+       testbench's channel at Cp = 0. The model then runs at 100 Hz and 20 fF, and its band edges
+       are found by bisection on log frequency, from 100 Hz down to 1 Hz and up to 20 kHz.
+     - gain_error_db (absolute), band_low_hz, band_high_hz, and every model parameter
 
 Block testbenches
 -----------------
@@ -112,12 +124,32 @@ pair's gate gave 71.4 degrees against the testbench's 73.6 degrees at tt.
      - The bias block with an enable ramp and with a supply ramp.
      - bias_settle_us (each case)
 
+Logic testbenches
+-----------------
+
+``bench/sequencer.tcl`` compiles and runs two Icarus testbenches and fails on any line it cannot
+read. ``tests/sequencer_tb.sv`` runs the sequencer around the channel model (default parameters,
++20 mV at the signal input) at acq 0, 1, 9, 10 and 15, checks every output against the state table
+in every period, the carrier's return on a rising edge, the ready time, the output within 5 mV of
+its final value and the residual at the signal input within 1 mV at ready, acq changed after en
+rises, en dropped in each state, and en dropped with the reference stopped high and low.
+``tests/sequencer_reset_tb.sv`` counts outputs that are ever unknown or away from their off values
+while en is low, from power-up and after en falls from ready (between edges, on an edge, and with
+the reference stopped). Their figures are failures and unknown_outputs.
+
+``flow/run.tcl`` takes the sequencer through the stock OpenROAD flow on sky130hd to a routed layout
+(``flow/config.mk``, ``flow/constraint.sdc``) with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C,
+1.95 V) libraries, a 5 % derate and a 10 us reference period. en's release is timed against refclk
+by recovery and removal checks. It prints violations (routing DRC, the flow's KLayout DRC and
+antenna nets) and worst_slack_ns, the worst setup or hold slack at either corner, read in a
+separate OpenROAD session on the final parasitics.
+
 Testbenches kept out of CI
 --------------------------
 
 These decks run through ``scripts/records.tcl``, which builds each deck as signoff does (its models
 and the netlists that signoff supplies, the extracted core included) and runs it at the corners of
-the record. The measurements of carrier_on, cp_imbalance and tone sit in their own
+the record. The measurements of carrier_on, cp_imbalance, tone and overload sit in their own
 ``*_measure.spice`` files and have known-answer cases in ``tests/cases``.
 
 .. list-table::
@@ -144,3 +176,8 @@ the record. The measurements of carrier_on, cp_imbalance and tone sit in their o
      - The compensation-loop circuit in track mode on the schematic. The fast branch's off-state
        current over the track current at each reference polarity.
      - fast_leak_ratio
+   * - overload
+     - The channel (acq = 0) with dC held at 100 fF, five times full scale, from 0.5 to 0.7 ms. The
+       output held during the overload, and the time from its release until the output last
+       leaves 5 mV of its rest level.
+     - held_v, rest_v, recovery_us

@@ -26,7 +26,11 @@ Each analog block is one hand-written SPICE subcircuit in `cells/`, the sequence
 SystemVerilog in `rtl/`, and the testbenches are plain ngspice decks in `bench/`. The demodulator
 core, `spanull_multiplier` and `spanull_compensator`, is drawn by the Magic Tcl scripts in
 `layout/` from the kit's device generators, and every channel testbench simulates its extracted
-netlist. The design notes are in `doc/`.
+netlist (Magic's extraction with each device's fingers merged as in the schematic). A real-number
+SystemVerilog model of the channel in `model/` takes its parameters from block testbenches at each
+corner, and the sequencer goes through the stock OpenROAD flow from `flow/`. The datasheet is
+[doc/datasheet.rst](doc/datasheet.rst); the design notes, testbenches, design review and design
+failures are beside it in `doc/`.
 
 | `spanull_multiplier` (117,000 um2) | `spanull_compensator` (92,000 um2) |
 |---|---|
@@ -98,16 +102,18 @@ own bias has settled, so the output rises towards the supply for about 10 us.
 ## Set-up
 
 The project needs a machine with ngspice 45, Icarus Verilog 13, Magic, Netgen, KLayout, Tcl, the
-SKY130 kit under `$PDK_ROOT` and the sign-off command `signoff`. The sign-off command judges every figure of the
+OpenROAD flow scripts under `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT` and the sign-off command
+`signoff`. The sign-off command judges every figure of the
 specification over corners and mismatch, and only a run whose last line is SIGNOFF PASS is signed
 off. A run that ends in SIGNOFF OPEN has failures that all stand in `signoff/pending`.
 
 ```
-make test     # builds the sequencer and the layout, runs the measurement tests and signoff run on every configuration
-make sim      # the channel at typical through 20 fF at 100 Hz, plotted to doc/channel_output.png
+make test     # builds the sequencer, the layout and its netlists, runs the script tests and signoff run on every configuration
+make sim      # the channel at typical through 20 fF at 100 Hz, plotted to doc/channel_output.png and doc/startup.png
 ```
 
-`make sim` also needs gnuplot (the Debian package gnuplot-nox), and `make layout-png` redraws the
+`make sim`, `make model-record` and `tclsh scripts/offset_histogram.tcl` also need gnuplot (the
+Debian package gnuplot-nox) and write the datasheet's plots, and `make layout-png` redraws the
 layout pictures with KLayout. `make results` rewrites the tables above from the last sign-off runs.
 The runs kept out of CI write their results to `build/records/` and `build/offset_terms/`, and the
 design notes record them:
@@ -121,4 +127,6 @@ design notes record them:
 | `make dr8` | the compensator's fast-branch leakage in track mode |
 | `make dr9` | a 1 mV tone at 100 Hz at a signal-pair gate |
 | `make dr14` | the ready testbench at ss_cold for acq 0 to 3 |
+| `make overload` | the channel held at five times full scale for 0.2 ms, and its recovery, at each corner |
+| `make model-record` | the model's gain from 1 Hz to 10 kHz and linearity from -40 to +40 fF at each corner, against the transistor channel at 10, 20 and 40 fF at tt |
 | `make crossings` | block testbenches, offset and noise with its static gain at the crossings of process, supply, temperature and passives |
