@@ -194,6 +194,24 @@ Port order of the logic
    The acq code read back reversed, because d_cosim lists the bits of a vector port most
    significant first. The bridge lists acq3 to acq0.
 
+Sequencer
+---------
+
+acq read two reference edges after en rose
+   The Icarus testbench changed acq one edge after en rose and saw the new code taken: the count
+   loaded N from the acq pins at the edge where the synchronized en started acquisition, not when
+   en rose. A host that released the pins with en would have set the wrong acquisition length.
+   Four flops clocked by en's rising edge now latch acq, and the count reads them two reference
+   edges later, after the synchronizer.
+
+Model testbench
+---------------
+
+A figure printed twice
+   The first model testbench stopped with "fe_hp_hz printed twice": ngspice prints a measure under
+   its own name, and the deck echoed the figure under the same name. The measures now carry other
+   names, and the parser still refuses a figure printed twice.
+
 Measurements
 ------------
 

@@ -198,6 +198,90 @@ which was not run to the end on the final circuits. A hand run of the bias block
 the supply. At ff, 70 C and 1.62 V the bias block's operating point alone finds the core off (see
 the design failures). These stay an open item.
 
+Real-number model
+-----------------
+
+The model (``model/spanull_channel_model.sv``) steps the channel every 500 ns: the front end's
+charge gain on the carrier with its DC high-pass, the multiplier as mult_a tanh(vin / mult_vs)
+times the sign of the reference, the first-order low-pass, the compensator integrating the
+product with the reference at its fast or track rate into the correction kc, and the buffer's gain
+and output limits. The model testbench measures every parameter at the corner and compares the
+model with the transistor channel at 20 fF and 100 Hz. Its figures in the runs of ``make
+model-record`` (the model testbench at each corner, commit @MODEL_COMMIT@):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+   * - fe_gain, front end in phase with the carrier (mV/fF)
+     - 1.586
+     - 1.410
+     - 1.798
+   * - mult_a, tanh amplitude at up - un (V)
+     - 1.120
+     - 1.056
+     - 1.224
+   * - mult_vs, tanh scale at the signal input (mV)
+     - 84.4
+     - 79.2
+     - 93.4
+   * - lp_hz, low-pass corner at the output (Hz)
+     - 2230
+     - 1801
+     - 2834
+   * - buf_gain, up - un to the output at 10 Hz
+     - 1.910
+     - 1.909
+     - 1.911
+   * - kc, correction gain
+     - 0.1012
+     - 0.1010
+     - 0.1015
+   * - comp_fast, comp_track, integrator rates (1/s)
+     - 55800, 4.07
+     - 43000, 3.64
+     - 71400, 4.52
+   * - Model at 20 fF, 100 Hz (V)
+     - 0.4997
+     - 0.4470
+     - 0.5596
+   * - Transistor channel at 20 fF, 100 Hz (V)
+     - 0.4954
+     - 0.4433
+     - 0.5548
+   * - gain_error_db
+     - 0.075
+     - 0.072
+     - 0.076
+   * - band_high_hz
+     - 2234
+     - 1806
+     - 2837
+
+The loop does not set a lower band edge. The compensator multiplies the demodulated output by the
+reference a second time, so the sensor's signal reaches the integrator at the carrier and averages
+out, while an imbalance at the signal input, chopped by the quad, reaches it at DC. The model's gain
+at 1 Hz, the lowest frequency it runs, lies within 0.014 dB of its gain at 100 Hz at every corner,
+and band_low_hz prints that 1 Hz as a bound on the edge. The track corner of the comp_loop
+testbench (0.77 to 0.94 Hz) is the loop's corner for offsets, not for the signal.
+
+@MODEL_RECORD@
+
+Netlists of the drawn core
+--------------------------
+
+Magic writes every drawn finger as its own transistor, and the channel's transients ran 23 %
+slower on that netlist than on the schematic. ``make layout`` therefore extracts each drawn cell
+with Magic and merges the fingers that share every terminal, model and length into one device
+with nf fingers, adding the diffusion areas and perimeters on each side
+(``scripts/merge_fingers.tcl``). Every parasitic capacitor is kept. signoff's lvs and pex checks
+read this netlist in place of their own extraction. The gain
+testbench at tt read 0.49307 and 0.49538 V on it against 0.49307 and 0.49537 V on Magic's unmerged
+netlist, and one channel over 0.25 ms took 50 s against 64 s.
+
 Drawn core
 ----------
 

@@ -13,6 +13,6 @@ extract all
 ext2spice lvs
 ext2spice hierarchy off
 ext2spice subcircuit top on
-ext2spice cthresh 1
+ext2spice cthresh 0
 ext2spice -o $env(CELL).extracted.spice
 quit -noprompt
