@@ -1,4 +1,5 @@
 SHELL := bash
+.DELETE_ON_ERROR:
 .SHELLFLAGS := -eu -o pipefail -c
 
 configs := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

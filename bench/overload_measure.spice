@@ -23,10 +23,14 @@ if readyat < restfrom & rest < missing & held < missing
   let tail = 1e6*(tstop - toff)
   echo "held_v = $&held"
   echo "rest_v = $&rest"
-  if last < tstop - 20e-6
-    echo "recovery_us = $&recovery"
+  if abs(held - rest) < 0.1
+    echo "no figure: the output moved only $&held V against $&rest V during the overload"
   else
-    echo "no figure: the output had not recovered $&tail us after the release"
+    if last < tstop - 20e-6
+      echo "recovery_us = $&recovery"
+    else
+      echo "no figure: the output had not recovered $&tail us after the release"
+    end
   end
 else
   echo "no figure: the channel was not ready before the overload"

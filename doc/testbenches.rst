@@ -37,7 +37,8 @@ Channel testbenches
        low-pass has settled at every corner. The amplitude is the output at the peak less the
        rest level over the track period (calibrated, just before the carrier returns), each
        averaged over ten carrier periods. With the sensor still, the rest level over the track
-       period lay within 0.06 mV of the output after ready at tt, and the figures of a run to
+       period lay within 0.06 mV of the output after ready at tt; a DC step when the carrier
+       returns would be read as signal, as a known-answer case shows. The figures of a run to
        1 ms at tt agreed with those of the earlier run to 2.95 ms within 0.02 mV.
      - amplitude_v (each Cp), cp_change_db (absolute)
    * - null
@@ -140,9 +141,12 @@ the reference stopped). Their figures are failures and unknown_outputs.
 ``flow/run.tcl`` takes the sequencer through the stock OpenROAD flow on sky130hd to a routed layout
 (``flow/config.mk``, ``flow/constraint.sdc``) with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C,
 1.95 V) libraries, a 5 % derate and a 10 us reference period. en's release is timed against refclk
-by recovery and removal checks. It prints violations (routing DRC, the flow's KLayout DRC and
-antenna nets) and worst_slack_ns, the worst setup or hold slack at either corner, read in a
-separate OpenROAD session on the final parasitics.
+by recovery and removal checks. The four flops that latch acq on en's rising edge have a clock of
+their own, defined at their clock pins, and both crossings between it and refclk are false paths:
+the host sets acq before en rises, and the count reads the code two reference edges later. It
+prints violations (routing DRC, the flow's KLayout DRC and antenna nets) and worst_slack_ns, the
+worst setup or hold slack at either corner, read in a separate OpenROAD session on the final
+parasitics, and fails if that session finds an unclocked register or an unconstrained endpoint.
 
 Testbenches kept out of CI
 --------------------------

@@ -16,9 +16,15 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
+# acq is latched on en's rising edge. The clock is defined at those four flops
+# alone, so en's release stays timed against refclk in the clears' recovery and
+# removal checks. The host sets acq before en rises, and the count reads the
+# latched code two reference edges later, so neither crossing is timed.
+create_clock -name enable -period $period [get_pins -hierarchical {acq_at_enable*/CLK}]
+set_false_path -from [get_clocks refclk] -to [get_clocks enable]
+set_false_path -from [get_clocks enable] -to [get_clocks refclk]
+
 # port budgets, a fifth of the period
-# en reaches only the asynchronous clears, so its budget times the release
-# against refclk in recovery and removal checks rather than cutting it
 set outside [at_mean_arrival refclk]
 set budget [expr {0.2 * $period}]
 set_input_delay {*}$outside -max $budget [all_inputs -no_clocks]

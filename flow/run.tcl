@@ -100,6 +100,7 @@ set session {
         puts "slack setup $corner [worst_slack -corner $corner -max]"
         puts "slack hold $corner [worst_slack -corner $corner -min]"
     }
+    check_setup -verbose
     set ends [find_timing_paths -path_group asynchronous -path_delay min_max \
         -group_path_count 10000 -endpoint_path_count 1]
     puts "asynchronous checks [llength $ends]"
@@ -129,6 +130,10 @@ foreach check {setup hold} {
         }
         dict set slacks ${check}_${corner} $value
     }
+}
+# a register without a clock or an endpoint without a constraint is never timed
+if {[regexp -line {^Warning: There (?:is|are) \d+ (unclocked|unconstrained)[^\n]*$} $text warning]} {
+    fail "$warning, see $path"
 }
 if {![regexp -line {^asynchronous checks (\d+)$} $text -> asynchronous]} {
     fail "no count of asynchronous checks in $path"

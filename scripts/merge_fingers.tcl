@@ -64,7 +64,11 @@ proc merge {extracted schematic} {
             if {![regexp {^(\w+)=(\S+)$} $word -> key value] || ![string is double -strict $value]} {
                 error "unreadable parameter $word of $name"
             }
-            dict set values [string tolower $key] $value
+            set key [string tolower $key]
+            if {$key ni {w l nf ad as pd ps m}} {
+                error "$name has a parameter that the merge does not know: $word"
+            }
+            dict set values $key $value
         }
         foreach key {w l} {
             if {![dict exists $values $key]} { error "$name has no $key" }

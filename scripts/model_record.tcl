@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # The model's gain from 1 Hz to 10 kHz and its linearity from -40 to +40 fF at each corner, with the
-# parameters that the model testbench measures there, and the transistor channel at 10 and 40 fF at
-# tt beside the testbench's own 20 fF. Results in build/records/model; plots in doc/.
+# parameters that the model testbench measures there, and the transistor channel at 10, 30 and 40 fF
+# at tt beside the testbench's own 20 fF. Results in build/records/model; plots in doc/.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
@@ -36,20 +36,20 @@ foreach corner $corners {
     set measured($corner) [parameters::figures [slurp [file join $folder command.log]] {transistor_amplitude_v model_amplitude_v}]
 }
 
-# transistor channel at 10 and 40 fF at tt, with the testbench's header and netlist
+# transistor channel at 10, 30 and 40 fF at tt, with the testbench's header and netlist
 set folder [file join $base tt spec model tt]
 set deck [slurp [file join $folder model_channel.sp]]
 set runs {}
-foreach peak {10 40} {
+foreach peak {10 30 40} {
     set text [string map [list " dcpeak=20" " dcpeak=$peak"] $deck]
     if {$text eq $deck} { error "the channel deck has no dcpeak=20" }
     spit [file join $folder channel_$peak.sp] $text
     lappend runs channel_$peak
 }
 set env(SPICE_USERINIT_DIR) [file join $base tt spice]
-exec sh -c "cd '$folder' && printf '%s\\n' $runs | xargs -P 2 -I @ sh -c 'ngspice -b @.sp > @.log 2>&1'"
+exec sh -c "cd '$folder' && printf '%s\\n' $runs | xargs -P 3 -I @ sh -c 'ngspice -b @.sp > @.log 2>&1'"
 set transistor [dict create 20 [dict get $measured(tt) transistor_amplitude_v]]
-foreach peak {10 40} {
+foreach peak {10 30 40} {
     dict set transistor $peak [dict get [parameters::figures [slurp [file join $folder channel_$peak.log]] channel_amplitude_v] channel_amplitude_v]
 }
 
@@ -79,10 +79,11 @@ foreach corner $corners {
 }
 lappend lines "## Transistor channel at tt against the model" "" \
     "The transistor figure is the output at the cosine's peak less its rest level, so the model's is its" \
-    "highest output less vdd/2; both clip at 40 fF." "" \
+    "highest output less vdd/2. At 40 fF both sit at the output limit, which the model takes from the" \
+    "transistors, so only 10 to 30 fF compare the compression." "" \
     "| dC (fF) | Transistors (V) | Model (V) | Difference (dB) |" "|---|---|---|---|"
 set dir [file join $base tt model]
-foreach peak {10 20 40} {
+foreach peak {10 20 30 40} {
     set figures [model::run $dir $settings(tt) freq_hz 100 amp_ff $peak allow_clip 1]
     set model_value [expr {[dict get $figures out_max_v] - [dict get $settings(tt) vdd] / 2.0}]
     set value [dict get $transistor $peak]

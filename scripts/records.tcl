@@ -7,6 +7,7 @@
 #   tone           1 mV at 100 Hz in series with a signal-pair gate, at tt
 #   acquisition    ready testbench at ss_cold for acq 0 to 3, with the fast loop's margin
 #   fast_leak      the compensator's fast branch leakage in track mode, schematic, each corner
+#   startup_mismatch  the bias block's start-up over 30 mismatch samples at ss_cold and ff_hot
 #   overload       the channel held at five times full scale for 0.2 ms, and its recovery, each corner
 #   crossings      the block testbenches, offset and noise (with its static gain) at the corner
 #                  crossings; the gain transient is left out for its hour of CPU a run
@@ -231,6 +232,37 @@ proc overload {} {
     record overload $lines
 }
 
+# the bias block's start-up over 30 mismatch samples at each extreme corner
+proc startup_mismatch {} {
+    global root
+    set base [file join $root build records startup_mismatch]
+    set cases [dict create ss_cold [corner ss 1.62 0 high high] ff_hot [corner ff 1.98 70 low low]]
+    set runs {}
+    dict for {name corner} $cases {
+        for {set seed 1} {$seed <= 30} {incr seed} {
+            lappend runs [deck [file join $base ${name}_$seed] "startup at $name, seed $seed" \
+                [dict merge $corner [dict create seed $seed]] startup.sp]
+        }
+    }
+    run_all $runs
+    set lines [list "| Corner | Samples with figures | bias_settle_us, worst of each sample's cases | Samples without |" "|---|---|---|---|"]
+    dict for {name corner} $cases {
+        set worst {}
+        set missing {}
+        for {set seed 1} {$seed <= 30} {incr seed} {
+            set values [figures [file join $base ${name}_$seed]]
+            if {[dict exists $values error] || ![dict exists $values bias_settle_us]} {
+                lappend missing $seed
+                continue
+            }
+            lappend worst [tcl::mathfunc::max {*}[dict get $values bias_settle_us]]
+        }
+        set text [expr {[llength $worst] ? [format "%.2f to %.2f" [tcl::mathfunc::min {*}$worst] [tcl::mathfunc::max {*}$worst]] : "none"}]
+        lappend lines "| $name | [llength $worst] | $text | [expr {[llength $missing] ? [join $missing {, }] : {none}}] |"
+    }
+    record startup_mismatch $lines
+}
+
 # ready testbench at ss_cold for the shortest acquisition codes; the loop must be settled when
 # the sequencer leaves fast mode, 17 periods before the ready pin
 proc acquisition {} {
@@ -318,8 +350,8 @@ proc crossings {} {
 }
 
 set name [lindex $argv 0]
-if {$name ni {carrier_on cp_imbalance corp_preset tone acquisition fast_leak crossings overload}} {
-    puts stderr "usage: records.tcl carrier_on|cp_imbalance|corp_preset|tone|acquisition|fast_leak|crossings|overload"
+if {$name ni {carrier_on cp_imbalance corp_preset tone acquisition fast_leak crossings overload startup_mismatch}} {
+    puts stderr "usage: records.tcl carrier_on|cp_imbalance|corp_preset|tone|acquisition|fast_leak|crossings|overload|startup_mismatch"
     exit 2
 }
 $name

@@ -54,8 +54,11 @@ check "the turned finger's source adds to the drain" {[near [dict get $values ad
 check "and its drain to the source" {[near [dict get $values as] 0.435] && [near [dict get $values ps] 3.87]}
 check "another length stays apart" {[dict exists $found X3] && [dict exists $found X4]}
 check "another model stays apart" {[dict exists $found X5]}
+check "another gate stays apart" {[dict exists $found X7]}
+check "another bulk stays apart" {[dict exists $found X8]}
 check "capacitors pass through" {[regexp -line {^X6 out vss sky130_fd_pr__cap_mim_m3_1 l=10 w=10$} $text] && [regexp -line {^C0 out in 1.5f$} $text]}
 refuses "a multiplied device" { merge [file join $cases merge_fingers_multiplied.spice] $schematic }
+refuses "a parameter the merge does not know" { merge [file join $cases merge_fingers_kit_multiplier.spice] $schematic }
 refuses "a device without a width" { merge [file join $cases merge_fingers_no_width.spice] $schematic }
 refuses "ports that differ from the schematic" { merge [file join $cases merge_fingers_other_ports.spice] $schematic }
 refuses "a missing file" { merge [file join $cases merge_fingers_absent.spice] $schematic }

@@ -162,8 +162,10 @@ module sequencer_tb;
     check_outputs(OFF, "before the first edge");
   endtask
 
-  // acq is changed to change_to after edge change_at, to show that it has no effect
+  // acq is changed to change_to after edge change_at (0: before the first edge), to show that it
+  // has no effect
   task automatic follow(input int length, input int last, input int change_at, input logic [3:0] change_to);
+    if (change_at == 0) acq = change_to;
     for (int rise = rises - rises_at_en + 1; rise <= last; rise++) begin
       @(posedge refclk);
       edge_time[rise] = $realtime;
@@ -240,6 +242,44 @@ module sequencer_tb;
     hold_off(3);
   endtask
 
+  // en low for a fifth of a period between two edges, in acquisition; the synchronizer must start
+  // over, so the new sequence follows the state table from the new rise of en
+  task automatic short_drop_run(input logic [3:0] code, input string name);
+    int length = acquisition_length(code);
+
+    label = name;
+    start(code);
+    follow(length, SYNC_EDGES + 10, -1, 4'd0);
+    #(0.25 * PERIOD);
+    drop("for a fifth of a period");
+    #(0.2 * PERIOD);
+    en = 1'b1;
+    t_en = $realtime;
+    rises_at_en = rises;
+    park_fall = -1.0;
+    ready_time = -1.0;
+    follow(length, ready_rise(length) + 2, -1, 4'd0);
+    if (ready_time != edge_time[ready_rise(length)])
+      fail($sformatf("ready rose at %0.3f us, expected at the rising edge %0d after en rose again",
+                     ready_time / 1000.0, ready_rise(length)));
+    en = 1'b0;
+    hold_off(2);
+  endtask
+
+  // a state code that the sequence never uses must lead to off at the next edge
+  task automatic unused_state_run(input logic [2:0] code);
+    label = $sformatf("state code %0d forced in ready", code);
+    start(4'd0);
+    follow(acquisition_length(4'd0), ready_rise(acquisition_length(4'd0)) + 2, -1, 4'd0);
+    // Icarus's $deposit writes a code that the enumeration has no name for
+    $deposit(sequencer.state, code);
+    @(posedge refclk);
+    #1;
+    check_outputs(OFF, "one edge after the unused state");
+    en = 1'b0;
+    hold_off(2);
+  endtask
+
   // reference stopped at the given level in the given period, en dropped, then the reference restarted
   task automatic stopped_run(input logic [3:0] code, input int rise, input logic level, input string state);
     int length = acquisition_length(code);
@@ -277,7 +317,14 @@ module sequencer_tb;
     full_run(4'd1, SYNC_EDGES + 11, 4'd15, "acq 1, changed to 15 in acquisition");
 
     // acq is latched when en rises, before the synchronizer releases the count
+    full_run(4'd10, 0, 4'd1, "acq 10, changed to 1 before the first edge after en");
     full_run(4'd10, 1, 4'd1, "acq 10, changed to 1 after the first synchronizer edge");
+
+    // en low between two edges, and unused state codes
+    short_drop_run(4'd1, "en low for a fifth of a period in acquisition, acq 1");
+    unused_state_run(3'd5);
+    unused_state_run(3'd6);
+    unused_state_run(3'd7);
 
     // en dropped in each state
     drop_run(4'd0, 1, "off, inside the synchronizer");
