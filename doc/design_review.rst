@@ -178,3 +178,69 @@ Findings
      - cp_change_db is an absolute value in dB.
      - Now: measurement tests with unequal amplitudes in both orders; gain_error_db of the model
        is defined the same way and ``tests/parameters_tests.tcl`` checks it in both orders.
+
+Review of the model, the logic and the testbench changes
+--------------------------------------------------------
+
+The model testbench, the real-number model, the sequencer's testbenches, the flow script, the
+shorter gain testbench, the merged-finger netlists, the planted faults and the new records were
+read by one reviewer who had no part in them, with mutants of the logic, known-answer decks and
+transistor runs at tt. The doc/ folder was not part of that reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 9 27 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The sequencer testbench passed three broken sequencers: a synchronizer cleared only by the
+       clock, unused states that hold, and acq latched on the first reference edge after en.
+     - moderate
+     - Cases added: en low for a fifth of a period, each unused state code written into the
+       state register, acq changed before the first edge.
+     - Now: sequencer bench; the three mutants give 12, 3 and 59 failures.
+   * - R2
+     - The flow passed with the four flops that latch acq unclocked and their inputs unconstrained.
+     - minor
+     - A clock at those flops' clock pins, with both crossings to refclk false paths; the flow
+       script fails on any unclocked register or unconstrained endpoint.
+     - Now: flow bench.
+   * - R3
+     - The low-pass fault lowers the upper band edge below 1 kHz only at ss_cold (921 Hz; 1133 Hz
+       at tt, 1431 Hz at ff_hot).
+     - minor
+     - The patch says so. One corner that fails the row is enough for the fault check.
+     - Now: the low-pass fault of the channel's configuration.
+   * - R4
+     - A DC step of the output when the carrier returns would be read as gain by the gain and model
+       testbenches.
+     - minor
+     - None in the circuit: with the sensor still the step is under 0.06 mV at tt. A known-answer
+       case shows the effect.
+     - Now: measurement test measure_gain_carrier_step.
+   * - R5
+     - The overload measure printed a negative recovery time for an output that never moved.
+     - minor
+     - No figure unless the output moves by 0.1 V during the overload.
+     - Now: measurement tests for a dead output and a missing net.
+   * - R6
+     - At 40 fF the model and the transistors both sit at the output limit, which the model takes
+       from the transistors, so that point cannot show compression.
+     - minor
+     - The record adds the transistors at 30 fF.
+     - Now: make model-record.
+   * - R7
+     - The finger merge passed a parameter it does not know (mult) without a word, and no test
+       kept fingers with another gate or bulk apart.
+     - minor
+     - Unknown parameters are refused; cases for another gate and another bulk.
+     - Now: tests/merge_tests.tcl.
+   * - R8
+     - A failed merge left an empty netlist that make then took as current.
+     - minor
+     - make deletes the target of a failed rule.
+     - Now: Makefile.
