@@ -69,11 +69,53 @@ with the kit's mismatch switch cleared inside every block but one.
      - 1.85 mV
      - -8.1 mV
 
-The split of the DC terms among the blocks was not recorded on these circuits: ``make
-offset-terms`` was started but stopped before it finished, to leave the machine to the sign-off
-run. It stays an open item. The buffer's own share, measured on its own while it was resized, is
-0.54 to 0.65 mV one sigma at the three corners, and the loads' share is estimated at 0.8 mV from
-their sensitivity and the kit's resistor mismatch.
+``make offset-terms`` on the final circuits (their cells are those of commit 8393530, schematic
+netlists of every block, run on this tree on 2026-12-21) gives one sigma of offset_mv over 30 samples with mismatch in one block alone:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - tt (mV)
+     - ss_cold (mV)
+     - ff_hot (mV)
+     - Term
+   * - front end
+     - 2.27
+     - 2.61
+     - 2.55
+     - carrier-on only
+   * - multiplier
+     - 1.74
+     - 1.92
+     - 1.79
+     - DC only (loads, low-pass arms)
+   * - buffer
+     - 0.53
+     - 0.53
+     - 0.53
+     - DC only
+   * - bias
+     - 0.006
+     - 0.004 (28 samples)
+     - 0.016
+     - DC only
+   * - compensator
+     - 0.000
+     - 0.000
+     - 0.000
+     - nulled by the loop
+
+The shares rank the terms but do not add up to the whole. Their root-sum-square is 2.9 mV at tt
+and 3.4 mV at ff_hot, against 2.1 and 2.3 mV one sigma for the same schematic testbench with every
+block mismatched, and the front end's carrier-on term alone exceeds the whole run's carrier-on term
+(2.55 against 1.79 mV at ff_hot). The runs with one block mismatched draw other values than the
+whole run for the same seed (sample by sample they do not match), so each share is an estimate
+from its own 30 draws; why they come out larger at every corner was not found. At ss_cold two
+samples with mismatch in the bias block alone found no regular DC operating point: one converged
+only through ngspice's transient fallback (-95.9 mV) and one through source stepping at -15.8 mV.
+They are left out of the bias share above; with mismatch in every block, all 30 samples converge
+at every corner in the sign-off run.
 
 Gain against supply
 -------------------
@@ -128,8 +170,7 @@ The fast loop settles within 1 mV well before the end of fast mode and stays the
 release of the pseudo-resistors and the switch to track. ``make dr14`` gives the margin that each
 code keeps between that point and the end of fast mode at ss_cold:
 
-.. list-table:: Acquisition at ss_cold (make dr14 on the circuits of commit 838c4d2, before the
-   bias core was brought back to 1 uA, with the compensator extracted and the multiplier's schematic)
+.. list-table:: Acquisition at ss_cold (make dr14 on the final circuits, core extracted)
    :header-rows: 1
 
    * - acq
@@ -166,7 +207,13 @@ acquisition count N = 16 + 4 acq is kept. The testbenches run at acq = 3 (ready 
 ready time for code acq is 355 + 40 acq us, so every code meets 1 ms and codes 0 to 3 meet 500 us.
 With the compensator's bias sink a tenth as wide (the planted fault), the residual is still 11 mV
 when the run ends and the ready row reads 1195 us at tt (a hand run of the patched copy on the
-circuits of commit 838c4d2, before the bias core was brought back to 1 uA).
+circuits of commit 838c4d2, before the bias core was brought back to 1 uA; the sign-off run's fault
+check repeats it on the final circuits).
+
+With the integrator preset to vdd after 100 ms off at ff_hot (``make dr7``, design review DR7), the
+ready testbench still reads 475 us: the output settles within 5 mV at 159 us instead of 101 us and
+the residual within 1 mV at 115 us instead of 85 us, and 0.25 mV is left at the signal input in both
+runs.
 
 Runs kept out of CI
 -------------------
@@ -175,18 +222,75 @@ Runs kept out of CI
 is 0.0014 of the track current at tt, 0.00011 at ss_cold and 0.026 at ff_hot, against the tenth
 that the plan allows.
 
-``make dr9`` (circuits of commit 838c4d2, compensator extracted, multiplier schematic): 1 mV at
-100 Hz at a signal-pair gate leaves 3.8 uV at 100 Hz at the output, 48 dB below the tone at the gate
-and 76 dB below what the static-reference path (gain 24.3) would pass.
+``make dr9`` (final circuits, core extracted): 1 mV at 100 Hz at a signal-pair gate leaves 5.4 uV
+at 100 Hz at the output, 45.4 dB below the tone at the gate and 73.5 dB below what the
+static-reference path (gain 25.6) would pass. The earlier circuits of commit 838c4d2 left 3.8 uV.
 
-Cp imbalance (the second part of ``make dr2``, on a working copy before commit 838c4d2 while the
-buffer was being resized): 30 fF more on one electrode at Cp = 3 pF moves the output by 0.16 mV at
-tt, 5.5 uV per fF of imbalance, because the input common-mode loop holds the electrodes' carrier
-swing near 3 mV.
+Cp imbalance (the second part of ``make dr2``, final circuits): 30 fF more on one electrode at
+Cp = 3 pF moves the output by 0.14 mV at tt, 4.7 uV per fF of imbalance, because the input
+common-mode loop holds the electrodes' carrier swing near 3 mV.
 
-Not run to the end on the final circuits: the carrier-on transient over 10 samples against the
-offset testbench (first part of ``make dr2``), ``make dr7`` and ``make crossings``. Each was started
-and stopped unfinished to leave the machine to the sign-off run, and each stays an open item.
+Carrier on over 10 mismatch samples (first part of ``make dr2``, design review DR2 and DR11, final
+circuits, core extracted, tt): the channel running with the carrier on and dC = 0 against the
+offset testbench of the same seed. Seven samples agree within 1 mV; three do not, by -1.27, -1.51
+and +1.73 mV, so the plan's 1 mV agreement is missed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - Offset testbench (mV)
+     - Running channel (mV)
+     - Difference (mV)
+   * - 1
+     - -1.648
+     - -1.381
+     - 0.267
+   * - 2
+     - -1.270
+     - -2.537
+     - -1.267
+   * - 3
+     - -2.984
+     - -4.498
+     - -1.514
+   * - 4
+     - -0.164
+     - -0.787
+     - -0.623
+   * - 5
+     - -0.885
+     - 0.843
+     - 1.728
+   * - 6
+     - -1.017
+     - -1.482
+     - -0.465
+   * - 7
+     - -5.967
+     - -5.887
+     - 0.080
+   * - 8
+     - 3.726
+     - 3.982
+     - 0.256
+   * - 9
+     - 0.286
+     - 0.933
+     - 0.647
+   * - 10
+     - -2.946
+     - -3.791
+     - -0.844
+
+The differences have a mean of -0.17 mV and a sigma of 0.97 mV, and the running channel's ten
+offsets a sigma of 2.9 mV against the testbench's 2.5 mV. The offset testbench takes the carrier-on
+term from a small-signal run at 100 kHz, so whatever the switching quad and the large carrier swing
+add is outside it; which device carries the difference was not isolated. Taken as one more
+independent term of 1 mV one sigma, it would raise the offset row's mean plus three sigma by about
+0.6 mV, to about 8.6 mV at ff_hot against 15 mV.
+
+@RECORDS_MORE@
 
 Crossings
 ---------

@@ -36,8 +36,8 @@ Findings
      - DR1's feedback cuts it tenfold. Cf mismatch is budgeted at 0.9 mV one sigma, and the datasheet
        will state the output shift per fF of Cp imbalance.
      - Now: make dr2, the channel with the carrier on over 10 mismatch samples against the offset
-       testbench of the same seed, and Cp of 3.00 against 3.03 pF. The datasheet's figure per fF
-       of Cp imbalance comes with the datasheet.
+       testbench of the same seed (seven agree within 1 mV, three differ by up to 1.7 mV; design
+       notes), and Cp of 3.00 against 3.03 pF (4.7 uV per fF, in the datasheet).
    * - DR3
      - With the reference held static the closed loop forces up - un to the compensator's own
        offset, so a DC bench reports about -2 Vos of the compensator and hides the load mismatch.
