@@ -51,11 +51,13 @@ script-tests: rtl
 	tclsh tests/model_tests.tcl
 	tclsh tests/merge_tests.tcl
 
-# the configurations run side by side, each in its own folder, and their logs are printed in turn
+# the configurations run side by side, each in its own folder, and their logs are printed in turn;
+# the two drawn cells' configurations take two cores each, so the channel's keeps the rest
 test: rtl layout script-tests
 	mkdir -p build/logs
 	pids=(); for config in $(configs); do \
-	  signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids+=($$!); \
+	  cores=$$([ $$config = signoff/spanull.toml ] || echo "-j 2"); \
+	  signoff run $$cores $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids+=($$!); \
 	done; \
 	status=0; for pid in "$${pids[@]}"; do wait $$pid || status=1; done; \
 	for config in $(configs); do cat build/logs/$$(basename $$config .toml).log; done; \
