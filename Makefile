@@ -7,7 +7,7 @@ rtl_sources := rtl/spanull_sequencer.sv
 drawn := spanull_multiplier spanull_compensator
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all rtl layout layout-png sim test script-tests dr2 dr3 dr7 dr8 dr9 dr14 overload crossings offset-terms model-record results clean
+.PHONY: all rtl layout layout-png sim test script-tests dr2 dr3 dr7 dr8 dr9 dr14 startup-mismatch overload crossings offset-terms model-record results clean
 
 all: rtl layout
 
@@ -85,6 +85,10 @@ dr8: rtl
 # design review DR9: a 1 mV tone at 100 Hz at a signal-pair gate
 dr9: rtl
 	tclsh scripts/records.tcl tone
+
+# the bias block's start-up over 30 mismatch samples at ss_cold and ff_hot
+startup-mismatch: rtl
+	tclsh scripts/records.tcl startup_mismatch
 
 # the channel held at five times full scale for 0.2 ms after ready, and its recovery, at each corner
 overload: rtl

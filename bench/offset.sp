@@ -11,6 +11,9 @@ offset: output offset after calibration, four operating points of the loop and t
 .param vdd=1.8
 * the figure is a fraction of a millivolt, so the tolerance is ten times tighter than the default
 .option reltol=1e-4
+* the operating point with the reference low at ss, 0 C and low resistors needs more Newton
+* iterations and source steps than the defaults give
+.option itl1=1000 itl6=1000
 .csparam supply={vdd}
 
 vdd vdd 0 {vdd}

@@ -381,4 +381,38 @@ the table).
 Figures measured outside CI
 ---------------------------
 
-@RECORDS@
+These come from the make targets named, on the final circuits with the core extracted, at tt unless
+stated. The design notes give each run in full.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 30 24
+
+   * - Condition
+     - Result
+     - Run
+   * - Twice full scale, 40 fF at 100 Hz
+     - @TWICE@
+     - ``make model-record``
+   * - Overload: 100 fF (five times full scale) held for 0.2 ms, then released
+     - output held at the upper limit; back within 5 mV of rest 0.41 ms after release (0.49 ms
+       at ss_cold, 0.34 ms at ff_hot)
+     - ``make overload``
+   * - Cp imbalance: 30 fF more on one electrode at Cp = 3 pF
+     - 4.7 uV at the output per fF of imbalance
+     - ``make dr2``
+   * - 1 mV at 100 Hz at a signal-pair gate
+     - 5.4 uV at the output, 45 dB below the tone
+     - ``make dr9``
+   * - Integrator at vdd at enable (after 100 ms off), ff_hot
+     - ready 475 us, as from rest
+     - ``make dr7``
+   * - Carrier on with mismatch, 10 samples, against the offset testbench
+     - difference -0.17 mV mean, 0.97 mV one sigma
+     - ``make dr2``
+   * - Bias start-up over 30 mismatch samples
+     - within 5 % of final in 9.6 us at ss_cold and 7.2 us at ff_hot, every sample
+     - ``make startup-mismatch``
+   * - Crossings: ss at 70 C, ff at 0 C, ff at 70 C and 1.62 V, passives against the transistors
+     - @CROSSINGS@
+     - ``make crossings``

@@ -204,6 +204,17 @@ acq read two reference edges after en rose
    Four flops clocked by en's rising edge now latch acq, and the count reads them two reference
    edges later, after the synchronizer.
 
+Offset testbench
+----------------
+
+No operating point at a crossing
+   At ss, 0 C and 1.62 V with resistors and capacitors low (``make crossings``), the offset
+   testbench read 282.5 mV. Its operating point with the reference low had failed gmin and source
+   stepping and come from ngspice's transient fallback, which leaves the integrator unsettled. The
+   channel itself calibrates there: the ready and null testbenches at that crossing read 475 us and
+   -0.12 mV. The deck now allows 1000 Newton iterations and 1000 source steps (itl1, itl6), and the
+   crossing reads -0.02 mV.
+
 Model testbench
 ---------------
 

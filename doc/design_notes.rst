@@ -290,7 +290,15 @@ add is outside it; which device carries the difference was not isolated. Taken a
 independent term of 1 mV one sigma, it would raise the offset row's mean plus three sigma by about
 0.6 mV, to about 8.6 mV at ff_hot against 15 mV.
 
-@RECORDS_MORE@
+Overload (``make overload``, each corner): with dC held at 100 fF, five times full scale, from 0.5
+to 0.7 ms after enable, the output sits at the buffer's upper limit (1.767 V at tt, 1.583 V at
+ss_cold, 1.947 V at ff_hot) and comes back within 5 mV of its rest level 412 us after the release at
+tt, 494 us at ss_cold and 341 us at ff_hot. The loop does not see the sensor's signal, so the
+recovery is the low-pass's and the buffer's, with no recalibration.
+
+Bias start-up over mismatch (``make startup-mismatch``): the startup testbench over 30 mismatch
+samples reaches 5 % of the final current within 9.26 to 9.63 us at ss_cold and 6.52 to 7.18 us at
+ff_hot, in every sample, against 20 us.
 
 Crossings
 ---------

@@ -127,6 +127,7 @@ design notes record them:
 | `make dr8` | the compensator's fast-branch leakage in track mode |
 | `make dr9` | a 1 mV tone at 100 Hz at a signal-pair gate |
 | `make dr14` | the ready testbench at ss_cold for acq 0 to 3 |
+| `make startup-mismatch` | the bias block's start-up over 30 mismatch samples at ss_cold and ff_hot |
 | `make overload` | the channel held at five times full scale for 0.2 ms, and its recovery, at each corner |
 | `make model-record` | the model's gain from 1 Hz to 10 kHz and linearity from -40 to +40 fF at each corner, against the transistor channel at 10, 20 and 40 fF at tt |
 | `make crossings` | block testbenches, offset and noise with its static gain at the crossings of process, supply, temperature and passives |
