@@ -392,7 +392,8 @@ stated. The design notes give each run in full.
      - Result
      - Run
    * - Twice full scale, 40 fF at 100 Hz
-     - @TWICE@
+     - the output reaches its upper limit, 0.87 V above mid-supply at tt (transistors); the
+       model's fundamental is 8.9 % short of a straight line
      - ``make model-record``
    * - Overload: 100 fF (five times full scale) held for 0.2 ms, then released
      - output held at the upper limit; back within 5 mV of rest 0.41 ms after release (0.49 ms
@@ -414,5 +415,6 @@ stated. The design notes give each run in full.
      - within 5 % of final in 9.6 us at ss_cold and 7.2 us at ff_hot, every sample
      - ``make startup-mismatch``
    * - Crossings: ss at 70 C, ff at 0 C, ff at 70 C and 1.62 V, passives against the transistors
-     - @CROSSINGS@
+     - every block testbench meets its row; offset with no mismatch within 0.16 mV, noise up
+       to 6.4 aF, track corner up to 1.7 Hz, phase margins at least 59.9 deg
      - ``make crossings``

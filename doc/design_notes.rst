@@ -303,12 +303,45 @@ ff_hot, in every sample, against 20 us.
 Crossings
 ---------
 
-The crossings (ss at 70 C and 1.62 V, ff at 0 C and 1.98 V, ff at 70 C and 1.62 V, ss with
-resistors and capacitors low, ff with resistors and capacitors high) are run by ``make crossings``,
-which was not run to the end on the final circuits. A hand run of the bias block alone at ss and
-70 C and at ff and 0 C, at 1.62 and 1.98 V, found the core on and its currents within 0.9 % across
-the supply. At ff, 70 C and 1.62 V the bias block's operating point alone finds the core off (see
-the design failures). These stay an open item.
+``make crossings`` runs each block testbench, the offset testbench with no mismatch and the noise
+testbench at five crossings of the ranges (final circuits, core extracted). Every figure meets its
+row at every crossing:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Worst over the crossings
+     - Where
+   * - startup (bias_settle_us)
+     - 9.15 us
+     - ss, 0 C, 1.62 V, passives low
+   * - frontend_loop, frontend_cmfb (phase margin)
+     - 80.0 deg, 59.9 deg (input common-mode loop)
+     - ss 70 C; ff, 70 C, 1.62 V
+   * - comp_loop (phase margin, track corner)
+     - 83.2 deg, 1.67 Hz
+     - ff_hot at 1.62 V; ff, 0 C, 1.98 V
+   * - buffer_loop (phase margin)
+     - 67.4 deg
+     - ss, 0 C, 1.62 V, passives low
+   * - swing at 1.62 V (top, bottom)
+     - 39.2 mV, 9.2 mV
+     - ss 70 C; ff, 70 C, 1.62 V
+   * - offset with no mismatch
+     - -0.16 mV
+     - ff, 70 C, 1.62 V
+   * - noise
+     - 6.42 aF
+     - ff, 70 C, 1.98 V, passives high
+
+The crossings are ss at 70 C and 1.62 V, ff at 0 C and 1.98 V, ff at 70 C and 1.62 V, ss at 0 C and
+1.62 V with resistors and capacitors low, and ff at 70 C and 1.98 V with them high. At 1.98 V the
+swing testbench reads 90 to 176 mV of headroom (the row is set at 1.62 V). The first run found no
+operating point for the offset testbench at ss with low passives (see the design failures); the
+figures above are from the run after the fix. A hand run of the bias block alone at ff, 70 C and
+1.62 V had earlier found the core off in its operating point; the startup testbench there starts in
+8.4 us.
 
 Real-number model
 -----------------
@@ -319,7 +352,7 @@ times the sign of the reference, the first-order low-pass, the compensator integ
 product with the reference at its fast or track rate into the correction kc, and the buffer's gain
 and output limits. The model testbench measures every parameter at the corner and compares the
 model with the transistor channel at 20 fF and 100 Hz. Its figures in the runs of ``make
-model-record`` (the model testbench at each corner, commit @MODEL_COMMIT@):
+model-record`` (the model testbench at each corner, on the tree of commit fa91633):
 
 .. list-table::
    :header-rows: 1
@@ -380,7 +413,41 @@ at 1 Hz, the lowest frequency it runs, lies within 0.014 dB of its gain at 100 H
 and band_low_hz prints that 1 Hz as a bound on the edge. The track corner of the comp_loop
 testbench (0.77 to 0.94 Hz) is the loop's corner for offsets, not for the signal.
 
-@MODEL_RECORD@
+``make model-record`` also records the model alone over the band and over full scale. Its gain
+lies within 0.013 dB of the 100 Hz gain from 1 to 50 Hz at every corner, and falls by 3 dB at
+2234 Hz at tt, 1806 Hz at ss_cold and 2837 Hz at ff_hot, a first-order low-pass. Its output at
+100 Hz falls below a straight line through 5 fF by 2.1 % at 20 fF and 4.7 % at 30 fF at tt, and its
+fundamental at 40 fF is 8.9 % short, because the output then reaches its upper limit. The
+transistor channel at tt against the model:
+
+.. list-table::
+   :header-rows: 1
+
+   * - dC (fF)
+     - Transistors (V)
+     - Model (V)
+     - Difference (dB)
+   * - 10
+     - 0.2533
+     - 0.2554
+     - 0.073
+   * - 20
+     - 0.4954
+     - 0.4995
+     - 0.072
+   * - 30
+     - 0.7168
+     - 0.7232
+     - 0.078
+   * - 40
+     - 0.8661
+     - 0.8665
+     - 0.004
+
+The transistor figure is the output at the cosine's peak less its rest level, and the model's is
+its highest output less vdd/2. From 10 to 30 fF the two compress alike (0.943 against 0.944 of a
+straight line from 10 fF), and the model sits a constant 0.07 dB high. At 40 fF both sit at the
+output limit, which the model takes from the transistors, so that point shows only the clip.
 
 Netlists of the drawn core
 --------------------------

@@ -97,7 +97,7 @@ puts [join $lines \n]
 
 # datasheet plots
 set plot [string map [list @BASE@ $base @DOC@ [file join $root doc]] {
-set terminal pngcairo size 640,380 font ",10" rounded
+set terminal pngcairo size 640,380 font ",10" rounded noenhanced
 set grid
 set key bottom left
 set output "@DOC@/model_gain.png"
@@ -112,7 +112,7 @@ set key top left
 set xlabel "dC (fF)"
 set ylabel "output at 100 Hz about mid-supply (V)"
 set yrange [*:*]
-plot for [corner in "tt ss_cold ff_hot"] "< grep '^".corner." ' @BASE@/linearity.dat" using 2:3 with linespoints title corner." (model)", \
+plot for [corner in "tt ss_cold ff_hot"] "< grep '^".corner." ' @BASE@/linearity.dat" using 2:3 with linespoints title corner." (model, fundamental)", \
      "< grep '^transistors ' @BASE@/linearity.dat" using 2:3 with points pt 7 ps 1.2 title "tt (transistors, peak)"
 }]
 spit [file join $base plots.gp] $plot

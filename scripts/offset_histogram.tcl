@@ -46,7 +46,7 @@ close $handle
 set plot [file join $root doc offset_histogram.png]
 set handle [open [file join $folder offset.gp] w]
 puts $handle [string map [list @DATA@ [file join $folder offset.dat] @PLOT@ $plot @WIDTH@ $width] {
-set terminal pngcairo size 640,360 font ",10" rounded
+set terminal pngcairo size 640,360 font ",10" rounded noenhanced
 set output "@PLOT@"
 set xlabel "output offset after calibration (mV)"
 set ylabel "samples of 30"
@@ -56,8 +56,8 @@ set boxwidth @WIDTH@ * 0.3
 set grid ytics
 set key top left
 plot "< grep '^tt ' @DATA@" using ($2 - 0.3):(1) smooth frequency with boxes title "tt", \
-     "< grep '^ss_cold ' @DATA@" using ($2):(1) smooth frequency with boxes title "ss\\_cold", \
-     "< grep '^ff_hot ' @DATA@" using ($2 + 0.3):(1) smooth frequency with boxes title "ff\\_hot"
+     "< grep '^ss_cold ' @DATA@" using ($2):(1) smooth frequency with boxes title "ss_cold", \
+     "< grep '^ff_hot ' @DATA@" using ($2 + 0.3):(1) smooth frequency with boxes title "ff_hot"
 }]
 close $handle
 exec gnuplot [file join $folder offset.gp]
