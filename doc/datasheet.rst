@@ -3,8 +3,8 @@ Spanull datasheet
 
 Spanull is a capacitive vibration-sensor readout for SKY130. It drives the proof mass of a MEMS
 differential capacitor with a 100 kHz carrier, converts the sense charge to a voltage, demodulates
-it against the carrier reference and delivers the sensor's motion from DC to about 2 kHz at
-25 mV/fF (0.5 V at 20 fF) about mid-supply. The channel removes its own offset at every enable by
+it against the carrier reference and delivers the sensor's motion from below 1 Hz to about 2 kHz
+at 25 mV/fF (0.5 V at 20 fF) about mid-supply. The channel removes its own offset at every enable by
 multiplicative feedback: a second Gilbert multiplier on the same reference senses the unfiltered
 demodulator output, integrates it and drives a correction pair below the forward multiplier's
 quad. With the proof mass parked, calibration takes a count of reference periods set by the
@@ -63,7 +63,7 @@ Pins
      - Carrier, 0.8 V peak about mid-supply at 100 kHz, passed to ``pm`` by the carrier gate.
    * - ``pm``
      - output
-     - Proof-mass drive: the carrier in operation, mid-supply while parked and in power-down.
+     - Proof-mass drive: the carrier in operation, mid-supply while parked during calibration.
    * - ``sp``, ``sn``
      - input
      - Sense electrodes of the two sense capacitors.
@@ -133,7 +133,7 @@ The compensator multiplies the unfiltered demodulator output by the reference a 
 integrates the product on a 99 pF capacitor. An imbalance ahead of the quad (front-end offset,
 signal-pair offset) is chopped by the quad and comes back to DC in the compensator, so the loop
 nulls it. The sensor's signal is moved back to the carrier by the second multiplication and is
-not removed, so the passband reaches DC for the sensor's motion. Errors after the quad (loads,
+not removed, so the loop sets no lower band edge for the sensor's motion. Errors after the quad (loads,
 low-pass, buffer) are outside the loop and make up the calibrated offset.
 
 Start-up sequence
@@ -243,9 +243,11 @@ acq = 3.
 .. image:: startup.png
    :width: 80%
 
-The start-up transient at typical (acq = 3, 20 fF at 100 Hz from t = 0, every block from its
-schematic, ``make sim``): before ``ready`` the output is not defined, and at enable it rises towards
-the supply for about 10 us while the buffer's output stage comes up ahead of its bias.
+The start-up transient at typical (en at 5 us, acq = 3, 20 fF at 100 Hz from t = 0, every block
+from its schematic, ``make sim`` on the final circuits): before ``ready`` the output is not defined.
+When the bias switches on, 25 us after en, the output swings to 1.6 V and then to vss for about
+18 us while the buffer's output stage comes up ahead of its own bias. The carrier returns at
+0.32 ms and ``ready`` rises at 0.48 ms.
 
 Electrical characteristics
 --------------------------

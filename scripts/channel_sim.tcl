@@ -87,6 +87,8 @@ plot "channel.dat" using ($1*1e3):2 with lines lw 1.5 title "out", \
 append script [string map [list @PLOT@ [file join $root doc startup.png]] {
 set output "@PLOT@"
 set xrange [0:1.2]
+unset y2tics
+unset y2label
 set key top right
 plot "channel.dat" using ($1*1e3):2 with lines lw 1.5 title "out", \
      "" using ($1*1e3):($4*0.5) with lines dt 3 title "ready / 2"

@@ -95,9 +95,10 @@ From `make test` (`signoff run` on each configuration) at commit 8393530, finish
 ![Channel output at typical](doc/channel_output.png)
 
 The plot shows the output at typical from enable through 20 fF at 100 Hz (acq = 3), with every
-block simulated from its schematic. It was written by `make sim` on the circuits of commit 775e7e9.
-Before ready the output is not defined: at enable the buffer's output stage switches on before its
-own bias has settled, so the output rises towards the supply for about 10 us.
+block simulated from its schematic. It was written by `make sim` on the final circuits (commit
+fa91633). Before ready the output is not defined: when the bias switches on, the buffer's output
+stage comes up before its own bias has settled, and the output swings to 1.6 V and then to vss for
+about 18 us.
 
 ## Set-up
 
