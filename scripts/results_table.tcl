@@ -33,6 +33,13 @@ set configs [lsort [glob -directory [file join $root signoff] *.toml]]
 set configs [lmap path $configs {expr {[string match *.limits.toml $path] ? [continue] : "signoff/[file tail $path]"}}]
 if {[llength $argv]} { set configs $argv }
 
+# rows whose figure comes from the model, the logic or blocks that are only schematics
+set sources [dict create \
+    passband_low model passband_high model model_agreement "model and extracted core" \
+    sequencer_bench "RTL in Icarus" sequencer_reset "RTL in Icarus" \
+    flow_violations "routed layout" flow_slack "routed layout" \
+    swing_top schematic swing_bottom schematic buffer_stability schematic bias_startup schematic]
+
 set lines {}
 set stamps {}
 set verdicts {}
@@ -49,10 +56,11 @@ foreach config $configs {
         set fields [split $line ,]
         set row [lindex $fields 0]
         set netlist [string trim [lindex $fields end]]
-        if {$netlist ni {schematic layout}} { error "$name: unknown netlist '$netlist' in values.csv" }
+        if {$netlist ni {schematic layout configured}} { error "$name: unknown netlist '$netlist' in values.csv" }
         if {![dict exists $netlists $row] || $netlist ni [dict get $netlists $row]} { dict lappend netlists $row $netlist }
     }
     set names [rows_of $config]
+    set drawn [regexp -line {^layout = } [slurp [file join $root $config]]]
 
     lappend lines "" "### $name ($verdict)" "" \
         "| Row | Limit | Worst | Unit | Where | Netlist | Status |" "|---|---|---|---|---|---|---|"
@@ -61,8 +69,17 @@ foreach config $configs {
         lassign $cells about limit worst unit where least greatest status
         set netlist ""
         if {[dict exists $names $about] && [dict exists $netlists [dict get $names $about]]} {
-            set kinds [dict get $netlists [dict get $names $about]]
-            set netlist [expr {"layout" in $kinds ? "extracted core" : "schematic"}]
+            set row [dict get $names $about]
+            set kinds [dict get $netlists $row]
+            if {[dict exists $sources $row]} {
+                set netlist [dict get $sources $row]
+            } elseif {"configured" in $kinds} {
+                error "$name: row $row has no source named for a command testbench"
+            } elseif {"layout" in $kinds || $drawn} {
+                set netlist "extracted core"
+            } else {
+                set netlist "schematic"
+            }
         }
         lappend lines "| $about | $limit | $worst | $unit | $where | $netlist | $status |"
     }
@@ -72,7 +89,7 @@ set date [clock format [tcl::mathfunc::max {*}$stamps] -format "%Y-%m-%d %H:%M U
 set commit [string trim [exec git -C $root rev-parse --short HEAD]]
 set dirty [expr {[string trim [exec git -C $root status --porcelain --untracked-files=no -- cells bench layout rtl signoff tests Makefile]] ne "" ? " with uncommitted changes to its sources" : ""}]
 set head [list "From \`make test\` (\`signoff run\` on each configuration) at commit $commit$dirty, finished $date. Verdicts: [join $verdicts {, }]." "" \
-    "\"Extracted core\" marks a figure simulated with the drawn multiplier and compensator extracted from their layout. In the channel's table signoff marks every figure \"schematic\", because the bias, front end and buffer are still hand-written schematics with estimated wire loads; its testbenches simulate the multiplier and compensator extracted from their layout (signoff's notes in that run name only the bias, front end, buffer and kit buffers as simulated with no layout). Open items are listed in \`signoff/pending\`."]
+    "\"Extracted core\" marks a figure simulated with the drawn multiplier and compensator extracted from their layout (Magic's extraction with each device's fingers merged); in the channel's testbenches the bias, front end and buffer are hand-written schematics with estimated wire loads, which signoff's own status column calls \"schematic\". \"Model\" marks a figure of the real-number model, whose parameters the same run measured on the transistors. Open items are listed in \`signoff/pending\`."]
 
 set readme [slurp [file join $root README.md]]
 set begin "<!-- results begin -->"
