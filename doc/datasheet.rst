@@ -269,21 +269,21 @@ parameters that the same run measured at each corner.
      - Unit
      - Source
    * - Output amplitude at 20 fF, 100 Hz, Cp of 0 and 3 pF
-     - @AMP_MIN@
-     - @AMP_TYP@
-     - @AMP_MAX@
+     - 0.441
+     - 0.494
+     - 0.555
      - V
      - extracted core
    * - Gain change between Cp of 0 and 3 pF
      -
-     - @CP_TYP@
-     - @CP_MAX@
+     - 0.041
+     - 0.045
      - dB
      - extracted core
    * - Upper -3 dB edge of the output
-     - @HIGH_MIN@
-     - @HIGH_TYP@
-     - @HIGH_MAX@
+     - 1806
+     - 2234
+     - 2837
      - Hz
      - model
    * - Lower -3 dB edge of the output (gain within 0.02 dB of 100 Hz at 1 Hz)
@@ -294,72 +294,77 @@ parameters that the same run measured at each corner.
      - model
    * - Model against transistors, demodulated gain at 100 Hz
      -
-     - @AGREE_TYP@
-     - @AGREE_MAX@
+     - 0.075
+     - 0.075
      - dB
      - model and extracted core
    * - Output offset after calibration, mean plus and minus three sigma of 30 samples
-     - @OFF_MIN@
+     - -7.3
      -
-     - @OFF_MAX@
+     - 5.4
      - mV
      - extracted core
    * - Imbalance left at the signal input after calibration (+20 mV injected, -20 mV on refp)
-     - @NULL_MIN@
+     - -0.24
      -
-     - @NULL_MAX@
+     - 0.03
      - mV
      - extracted core
    * - Enable to ready, acq = 3, output within 5 mV of final
      -
-     - @READY_TYP@
-     - @READY_MAX@
+     - 475
+     - 475
      - us
      - extracted core
    * - Equivalent input noise, 10 Hz to 1 kHz, Cp = 3 pF (estimate from .noise)
      -
-     - @NOISE_TYP@
-     - @NOISE_MAX@
+     - 5.5
+     - 5.6
      - aF
      - extracted core
    * - Output headroom to vdd and to vss into 10 kOhm and 20 pF at 1.62 V
      -
      -
-     - @SWING_MAX@
+     - 37
      - mV
      - schematic
    * - Active supply current, tt
      -
-     - @ACTIVE@
+     - 263
      -
      - uA
      - extracted core
    * - Power-down supply current, ff_hot
      -
      -
-     - @POWERDOWN@
+     - 0.075
      - uA
      - extracted core
    * - Offset loop high-pass corner in track mode (acts on offsets, not on the signal)
-     - @TRACK_MIN@
+     - 0.77
      -
-     - @TRACK_MAX@
+     - 0.95
      - Hz
      - extracted core
    * - Bias start-up, enable to within 5 % of final
      -
      -
-     - @STARTUP_MAX@
+     - 9.3
      - us
      - schematic
    * - Phase margins: charge amplifier, common-mode loops, compensation loop, buffer
-     - @PM_MIN@
+     - 60.2
      -
      -
      - deg
      - extracted core
 
-@TABLE_NOTE@
+The table comes from ``make test`` at commit e711b66 (2026-12-21 06:34 UTC), in which every
+configuration ended SIGNOFF PASS. Typical is tt; min and max are taken over the three corners and,
+for the offset, over the 30 mismatch samples at each (mean less and plus three sigma). The noise is
+an estimate from .noise, because ngspice has no periodic noise analysis. The lower band edge is a
+bound: the model runs down to 1 Hz, where its gain still lies within 0.013 dB of its gain at
+100 Hz.
 
 .. image:: model_gain.png
    :width: 70%

@@ -44,8 +44,8 @@ Sensitivity of the output to 1 % on one device at tt (offset testbench, no misma
 The share of each block is measured by ``make offset-terms``: each of the 30 samples is run again
 with the kit's mismatch switch cleared inside every block but one.
 
-.. list-table:: Offset testbench over 30 samples, commit 8393530 (``signoff sim signoff/spanull.toml
-   offset --samples 30``, the circuits of the sign-off run)
+.. list-table:: Offset testbench over 30 samples in the sign-off run of commit e711b66 (core
+   extracted, fingers merged)
    :header-rows: 1
 
    * - Corner
@@ -54,20 +54,26 @@ with the kit's mismatch switch cleared inside every block but one.
      - Carrier-on term, one sigma
      - Worst of mean and three sigma
    * - tt
-     - 2.25 mV
-     - 1.43 mV
-     - 1.61 mV
-     - -7.6 mV
+     - 1.93 mV
+     - 1.11 mV
+     - 1.63 mV
+     - -6.65 mV
    * - ss_cold
-     - 2.19 mV
-     - 1.48 mV
-     - 1.39 mV
-     - -6.8 mV
+     - 1.83 mV
+     - 1.20 mV
+     - 1.46 mV
+     - -6.47 mV
    * - ff_hot
-     - 2.47 mV
-     - 1.52 mV
-     - 1.85 mV
-     - -8.1 mV
+     - 2.11 mV
+     - 1.15 mV
+     - 1.82 mV
+     - -7.31 mV
+
+The run of commit 8393530 on Magic's unmerged netlist read 2.25, 2.19 and 2.47 mV one sigma (DC
+terms 1.43 to 1.52 mV) and -7.6, -6.8 and -8.1 mV. The merged netlist holds the same devices, but
+the kit draws the mismatch once for each merged device instead of once a finger, so the samples
+are other draws. Whether the kit's mismatch of a device with nf fingers equals that of its fingers
+apart was not checked; the difference of the two runs is within what 30 samples allow.
 
 ``make offset-terms`` on the final circuits (their cells are those of commit 8393530, schematic
 netlists of every block, run on this tree on 2026-12-21) gives one sigma of offset_mv over 30 samples with mismatch in one block alone:
@@ -199,10 +205,10 @@ code keeps between that point and the end of fast mode at ss_cold:
      - 305
      - 190
 
-In the final sign-off run (the README's table) the ready testbench at acq = 3 reads
-residual_settled_us of 85 us at tt, 125 us at ss_cold and 75 us at ff_hot. Fast mode ends at times
-set by the sequencer alone, so with the later 125 us the margin at ss_cold is 60 us for acq = 0 and
-grows by 40 us a code. Every code keeps at least two fast time constants at ss_cold, so the
+In the sign-off run of commit e711b66 (the README's table) the ready testbench at acq = 3 reads
+residual_settled_us of 65 us at tt, 115 us at ss_cold and 85 us at ff_hot. Fast mode ends at times
+set by the sequencer alone, so the margin at ss_cold is 70 us for acq = 0 and grows by 40 us a
+code. Every code keeps at least two fast time constants at ss_cold, so the
 acquisition count N = 16 + 4 acq is kept. The testbenches run at acq = 3 (ready at 475 us), and the
 ready time for code acq is 355 + 40 acq us, so every code meets 1 ms and codes 0 to 3 meet 500 us.
 With the compensator's bias sink a tenth as wide (the planted fault), the residual is still 11 mV
