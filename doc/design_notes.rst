@@ -161,9 +161,19 @@ near 1 uA and to centre the amplitude between the corners.
      - +6.0 %
 
 The last row comes from ``signoff sim signoff/spanull.toml noise --corner tt --at vdd=1.62,1.98``.
-The gain testbench itself was not run at 1.62 and 1.98 V on the final circuit, because two channels
-over 2.55 ms with the extracted core take about 40 CPU minutes a run. The amplitude at each corner
-is in the README's results table.
+The gain testbench itself was not run at 1.62 and 1.98 V on the final circuit.
+
+The gain testbench now reads the amplitude at a cosine's peak 0.75 ms after the carrier returns,
+less the rest level over the track period (see the testbenches). In the sign-off run of commit
+e711b66 it reads 0.441 V at ss_cold, 0.493 V at tt and 0.555 V at ff_hot (the lower Cp of each),
+at least 41 mV inside both limits. On the same circuits the earlier testbench, with a sine from
+0.45 ms read at its first peak and the rest level taken after ready, read 0.427, 0.493 and
+0.570 V. With the sensor still, the output after ready lies within 0.52 mV of the track-period rest
+level at every corner (-0.37 mV at ss_cold, +0.52 mV at ff_hot, 0.06 mV at tt), so a step at the
+carrier's return does not explain the difference, and the model, whose parameters come from block
+testbenches, agrees with the new figures within 0.075 dB at every corner (0.39 and 0.15 dB from the
+earlier ones at ss_cold and ff_hot). What moved the earlier figures at the two outer corners was
+not found.
 
 Calibration and acquisition
 ---------------------------

@@ -219,8 +219,8 @@ transistor runs at tt. The doc/ folder was not part of that reading.
      - A DC step of the output when the carrier returns would be read as gain by the gain and model
        testbenches.
      - minor
-     - None in the circuit: with the sensor still the step is under 0.06 mV at tt. A known-answer
-       case shows the effect.
+     - None in the circuit: with the sensor still the step is 0.06 mV at tt, -0.37 mV at ss_cold
+       and +0.52 mV at ff_hot. A known-answer case shows the effect.
      - Now: measurement test measure_gain_carrier_step.
    * - R5
      - The overload measure printed a negative recovery time for an output that never moved.

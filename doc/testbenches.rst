@@ -37,9 +37,10 @@ Channel testbenches
        low-pass has settled at every corner. The amplitude is the output at the peak less the
        rest level over the track period (calibrated, just before the carrier returns), each
        averaged over ten carrier periods. With the sensor still, the rest level over the track
-       period lay within 0.06 mV of the output after ready at tt; a DC step when the carrier
-       returns would be read as signal, as a known-answer case shows. The figures of a run to
-       1 ms at tt agreed with those of the earlier run to 2.95 ms within 0.02 mV.
+       period lay within 0.06 mV of the output after ready at tt, 0.37 mV at ss_cold and 0.52 mV at
+       ff_hot; a DC step when the carrier returns would be read as signal, as a known-answer case
+       shows. At tt the run to 1 ms agreed with the earlier run to 2.95 ms within 0.02 mV; at
+       ss_cold and ff_hot the two differ by about 3 % (see the design notes).
      - amplitude_v (each Cp), cp_change_db (absolute)
    * - null
      - The channel wired block by block, with +20 mV in series with one signal-pair gate and
