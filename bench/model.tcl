@@ -72,6 +72,11 @@ foreach name $decks {
         puts stderr "model testbench: $name failed: [expr {$status ne "0" ? "exit $status" : $error}]"
         exit 1
     }
+    # an operating point from ngspice's transient fallback can leave a node unsettled
+    if {[regexp -line {^Note: Transient op finished.*$} $log]} {
+        puts stderr "model testbench: $name found its operating point only through the transient fallback"
+        exit 1
+    }
     if {[catch {parameters::figures $log [dict get $wanted $name]} figures]} {
         puts stderr "model testbench: $name: $figures"
         exit 1

@@ -6,25 +6,7 @@ source [file join [file dirname $here] scripts merge_fingers.tcl]
 set cases [file join $here cases]
 set schematic [file join $cases merge_fingers_core_schematic.spice]
 
-set failed 0
-proc check {name condition} {
-    global failed
-    if {[uplevel 1 [list expr $condition]]} {
-        puts "pass  $name"
-    } else {
-        incr failed
-        puts "FAIL  $name: $condition"
-    }
-}
-proc refuses {name script} {
-    global failed
-    if {[catch {uplevel 1 $script} message]} {
-        puts "pass  $name (refused: $message)"
-    } else {
-        incr failed
-        puts "FAIL  $name: accepted"
-    }
-}
+source [file join $here harness.tcl]
 
 # the device lines of a merged netlist, by name
 proc devices {text} {

@@ -4,25 +4,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join [file dirname $here] model parameters.tcl]
 
-set failed 0
-proc check {name condition} {
-    global failed
-    if {[uplevel 1 [list expr $condition]]} {
-        puts "pass  $name"
-    } else {
-        incr failed
-        puts "FAIL  $name: $condition"
-    }
-}
-proc refuses {name script} {
-    global failed
-    if {[catch {uplevel 1 $script} message]} {
-        puts "pass  $name (refused: $message)"
-    } else {
-        incr failed
-        puts "FAIL  $name: accepted, gave $message"
-    }
-}
+source [file join $here harness.tcl]
 proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance * abs($expected)}
 }
