@@ -43,7 +43,7 @@ and the loads and low-pass arms are interdigitated resistor pairs.
 ## Results
 
 <!-- results begin -->
-From `make test` (`signoff run` on each configuration) at commit e711b66, finished 2026-12-21 06:34 UTC. Verdicts: spanull PASS, spanull_compensator PASS, spanull_multiplier PASS.
+From `make test` (`signoff run` on each configuration) at commit 60a0533, finished 2026-12-21 07:27 UTC. Verdicts: spanull PASS, spanull_compensator PASS, spanull_multiplier PASS.
 
 "Extracted core" marks a figure simulated with the drawn multiplier and compensator extracted from their layout (Magic's extraction with each device's fingers merged); in the channel's testbenches the bias, front end and buffer are hand-written schematics with estimated wire loads, which signoff's own status column calls "schematic". "Model" marks a figure of the real-number model, whose parameters the same run measured on the transistors. Open items are listed in `signoff/pending`.
 
@@ -63,7 +63,7 @@ From `make test` (`signoff run` on each configuration) at commit e711b66, finish
 | Equivalent input noise, stretch goal | at most 5 | 5.6488 | aF | ss_cold | extracted core | missed on the schematic (stretch) |
 | Output amplitude at 20 fF and 100 Hz, Cp of 0 and 3 pF, typical corner | at least 0.45, at most 0.55 | 0.49307 | V | tt | extracted core | met on the schematic |
 | Output amplitude at 20 fF and 100 Hz, Cp of 0 and 3 pF | at least 0.4, at most 0.6 | 0.44142 | V | ss_cold | extracted core | met on the schematic |
-| Imbalance left at the multiplier signal input after calibration, with +20 mV injected there and -20 mV on its reference | at least -1, at most 1 | -0.24322 | mV | ff_hot | extracted core | met on the schematic |
+| Imbalance left at the multiplier signal input after calibration, with +20 mV injected there and -20 mV on its reference | at least -1, at most 1 | -0.24321 | mV | ff_hot | extracted core | met on the schematic |
 | Lower -3 dB edge of the output (model) | at most 10 | 1 | Hz | tt | model | met on the schematic |
 | Upper -3 dB edge of the output (model) | at least 1000 | 1806.2 | Hz | ss_cold | model | met on the schematic |
 | High-pass corner of the compensation loop in track mode | at most 2 | 0.95277 | Hz | ff_hot | extracted core | met on the schematic |
@@ -88,7 +88,7 @@ From `make test` (`signoff run` on each configuration) at commit e711b66, finish
 
 | Row | Limit | Worst | Unit | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Imbalance left at the multiplier signal input after calibration, +20 mV injected there and -20 mV on its reference, multiplier extracted | at least -1, at most 1 | -0.23847 | mV | ff_hot | extracted core | met |
+| Imbalance left at the multiplier signal input after calibration, +20 mV injected there and -20 mV on its reference, multiplier extracted | at least -1, at most 1 | -0.23859 | mV | ff_hot | extracted core | met |
 
 <!-- results end -->
 
