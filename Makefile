@@ -52,11 +52,14 @@ script-tests: rtl
 	tclsh tests/merge_tests.tcl
 
 # the configurations run side by side, each in its own folder, and their logs are printed in turn;
-# the two drawn cells' configurations take two cores each, so the channel's keeps the rest
+# the two drawn cells' configurations take three jobs each, one for each corner of their row; the
+# channel's takes twelve, because signoff shares them out among its four planted faults, and three let
+# each faulted copy run its row's three corners at once (the jobs are single-threaded ngspice runs,
+# which share the cores)
 test: rtl layout script-tests
 	mkdir -p build/logs
 	pids=(); for config in $(configs); do \
-	  cores=$$([ $$config = signoff/spanull.toml ] || echo "-j 2"); \
+	  cores=$$([ $$config = signoff/spanull.toml ] && echo "-j 12" || echo "-j 3"); \
 	  signoff run $$cores $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids+=($$!); \
 	done; \
 	status=0; for pid in "$${pids[@]}"; do wait $$pid || status=1; done; \

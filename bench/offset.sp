@@ -12,8 +12,10 @@ offset: output offset after calibration, four operating points of the loop and t
 * the figure is a fraction of a millivolt, so the tolerance is ten times tighter than the default
 .option reltol=1e-4
 * the operating point with the reference low at ss, 0 C and low resistors needs more Newton
-* iterations and source steps than the defaults give
-.option itl1=1000 itl6=1000
+* iterations and source steps than the defaults give; Newton's direct iteration from the cold circuit
+* never converges here and would spend all 1000 before gmin stepping, so noopiter starts with gmin
+* stepping (the same figures within 0.5 uV, in about half the time)
+.option itl1=1000 itl6=1000 noopiter
 .csparam supply={vdd}
 
 vdd vdd 0 {vdd}

@@ -1,4 +1,7 @@
-`timescale 1ns / 1ps
+// The logic has no delays. A 1 ns precision is the tick of the analog testbenches' co-simulation:
+// when ngspice retries a time step across a reference edge, the retried edge may land a few tens
+// of ps earlier than the first try, which the co-simulation reports as an error at a 1 ps tick
+`timescale 1ns / 1ns
 
 module spanull_sequencer (
   input  logic       refclk,
