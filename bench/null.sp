@@ -11,8 +11,8 @@ null: imbalance left at the multiplier's signal input after calibration
 .include stimulus.spice
 
 .param vdd=1.8
-* the default tolerance: reltol ten times tighter moved the figure by at most 1 uV (testbench notes,
-* section "Simulation settings")
+* the default tolerance: against reltol = 1e-4 it moves the figure by at most 3.5 uV (testbench
+* notes, section "Simulation settings")
 * acq = 3 gives ready near 475 us; a 2 mV step on the injected offset then sets the gain scale
 .param tready=0.5m tstep=0.6m tstop=0.75m step=2m
 .csparam tready={tready}

@@ -14,7 +14,8 @@ offset: output offset after calibration, four operating points of the loop and t
 * the operating point with the reference low at ss, 0 C and low resistors needs more Newton
 * iterations and source steps than the defaults give; Newton's direct iteration from the cold circuit
 * never converges here and would spend all 1000 before gmin stepping, so noopiter starts with gmin
-* stepping (the same figures within 0.5 uV, in about half the time)
+* stepping (over 90 samples the figures moved by at most 0.5 uV, and a run alone takes about 60 % as
+* long)
 .option itl1=1000 itl6=1000 noopiter
 .csparam supply={vdd}
 

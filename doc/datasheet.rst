@@ -269,14 +269,14 @@ parameters that the same run measured at each corner.
      - Unit
      - Source
    * - Output amplitude at 20 fF, 100 Hz, Cp of 0 and 3 pF
-     - 0.441
+     - 0.442
      - 0.494
      - 0.555
      - V
      - extracted core
    * - Gain change between Cp of 0 and 3 pF
      -
-     - 0.041
+     - 0.040
      - 0.045
      - dB
      - extracted core
@@ -294,7 +294,7 @@ parameters that the same run measured at each corner.
      - model
    * - Model against transistors, demodulated gain at 100 Hz
      -
-     - 0.075
+     - 0.074
      - 0.075
      - dB
      - model and extracted core
@@ -305,7 +305,7 @@ parameters that the same run measured at each corner.
      - mV
      - extracted core
    * - Imbalance left at the signal input after calibration (+20 mV injected, -20 mV on refp)
-     - -0.24
+     - -0.25
      -
      - 0.03
      - mV
@@ -359,7 +359,7 @@ parameters that the same run measured at each corner.
      - deg
      - extracted core
 
-The table comes from ``make test`` at commit 60a0533 (2026-12-21 07:27 UTC), in which every
+The table comes from ``make test`` at commit a70a3ad (2026-12-21 09:18 UTC), in which every
 configuration ended SIGNOFF PASS. Typical is tt; min and max are taken over the three corners and,
 for the offset, over the 30 mismatch samples at each (mean less and plus three sigma). The noise is
 an estimate from .noise, because ngspice has no periodic noise analysis. The lower band edge is a

@@ -194,6 +194,16 @@ Port order of the logic
    The acq code read back reversed, because d_cosim lists the bits of a vector port most
    significant first. The bridge lists acq3 to acq0.
 
+Logic time run backwards
+   With ngspice's truncation tolerance trtol at SPICE's 7, the supply testbench at tt printed the
+   error "time reversal in Icarus Shim VPI" where en falls, which voids the run, and so did a hand
+   run of the null testbench at the default tolerance. ngspice had rejected a time step after the
+   co-simulated logic had already run to its end, and the retried step put the edge 26 to 75 ps
+   earlier, more than one tick of the logic's 1 ps precision. The logic has no delays, so its
+   timescale is now 1 ns / 1 ns. Both runs then finished without the error; the null residual was
+   the same to the last digit printed, and the active current 263.072 uA (263.07 uA in the sign-off
+   run of commit 60a0533).
+
 Sequencer
 ---------
 

@@ -44,7 +44,7 @@ Sensitivity of the output to 1 % on one device at tt (offset testbench, no misma
 The share of each block is measured by ``make offset-terms``: each of the 30 samples is run again
 with the kit's mismatch switch cleared inside every block but one.
 
-.. list-table:: Offset testbench over 30 samples in the sign-off run of commit 60a0533 (core
+.. list-table:: Offset testbench over 30 samples in the sign-off run of commit a70a3ad (core
    extracted, fingers merged)
    :header-rows: 1
 
@@ -165,15 +165,15 @@ The gain testbench itself was not run at 1.62 and 1.98 V on the final circuit.
 
 The gain testbench now reads the amplitude at a cosine's peak 0.75 ms after the carrier returns,
 less the rest level over the track period (see the testbenches). In the sign-off run of commit
-60a0533 it reads 0.441 V at ss_cold, 0.493 V at tt and 0.555 V at ff_hot (the lower Cp of each),
-at least 41 mV inside both limits. On the same circuits the earlier testbench, with a sine from
-0.45 ms read at its first peak and the rest level taken after ready, read 0.427, 0.493 and
-0.570 V. With the sensor still, the output after ready lies within 0.52 mV of the track-period rest
-level at every corner (-0.37 mV at ss_cold, +0.52 mV at ff_hot, 0.06 mV at tt), so a step at the
-carrier's return does not explain the difference, and the model, whose parameters come from block
-testbenches, agrees with the new figures within 0.075 dB at every corner (0.39 and 0.15 dB from the
-earlier ones at ss_cold and ff_hot). What moved the earlier figures at the two outer corners was
-not found.
+60a0533 it reads 0.441 V at ss_cold, 0.493 V at tt and 0.555 V at ff_hot (at each corner the Cp
+whose figure lies nearer a limit), at least 41 mV inside both limits. On the same circuits the
+earlier testbench, with a sine from 0.45 ms read at its first peak and the rest level taken after
+ready, read 0.427, 0.493 and 0.570 V. With the sensor still, the output after ready lies within 0.52
+mV of the track-period rest level at every corner (-0.37 mV at ss_cold, +0.52 mV at ff_hot, 0.06 mV
+at tt), so a step at the carrier's return does not explain the difference, and the model, whose
+parameters come from block testbenches, agrees with the new figures within 0.075 dB at every corner
+(0.39 and 0.15 dB from the earlier ones at ss_cold and ff_hot). What moved the earlier figures at
+the two outer corners was not found.
 
 Calibration and acquisition
 ---------------------------
@@ -215,7 +215,7 @@ code keeps between that point and the end of fast mode at ss_cold:
      - 305
      - 190
 
-In the sign-off run of commit 60a0533 (the README's table) the ready testbench at acq = 3 reads
+In the sign-off run of commit a70a3ad (the README's table) the ready testbench at acq = 3 reads
 residual_settled_us of 65 us at tt, 115 us at ss_cold and 85 us at ff_hot. Fast mode ends at times
 set by the sequencer alone, so the margin at ss_cold is 70 us for acq = 0 and grows by 40 us a
 code. Every code keeps at least two fast time constants at ss_cold, so the

@@ -21,6 +21,96 @@ with 10 kOhm to an ideal mid-supply and 20 pF.
 ngspice holds one co-simulation of the sequencer per run, so the testbenches with two channels (gain
 and cp_imbalance) drive both analog channels (``spanull_analog``) from one sequencer.
 
+Simulation settings
+-------------------
+
+Four settings keep a whole sign-off run short. Each was compared with what it replaced.
+
+- **Truncation tolerance.** With XSPICE devices in a circuit (the sequencer's bridges and its
+  co-simulation), ngspice lowers trtol from SPICE's 7 to 1 for every device. The channel's and the
+  multiplier's configurations set ngspice's ``xtrtol`` to 7 (``[spice] init``), the value of the
+  testbenches without XSPICE devices. The gain testbench at tt then keeps 9311 time points instead
+  of 15166. In hand runs at tt it took 233 s instead of 390 s (four runs at a time), and the ready
+  testbench 177 s instead of 251 s (eight at a time). The decks that ``scripts/records.tcl`` and the
+  other record scripts build keep ngspice's own value of 1.
+- **Logic tick.** At trtol 7 two hand runs printed "time reversal in Icarus Shim VPI", an error
+  that voids a run (see the design failures), so the sequencer's RTL has a 1 ns time precision.
+- **Null tolerance.** The null testbench ran at reltol 1e-4. Hand runs at the default 1e-3, with
+  trtol still at 1, moved the residual by 0.5, 0.75 and 1.0 uV at tt, ss_cold and ff_hot. Together
+  with trtol 7 the move is at most 3.5 uV (table below), against the +-1 mV limit.
+- **Offset operating points.** Every operating point of the offset testbench starts from a cold
+  circuit. There Newton's direct iteration never converged, and it spent its 1000 iterations (itl1,
+  needed at one crossing) before gmin stepping took over. ``noopiter`` starts with gmin stepping.
+  All 90 samples of the sign-off run of commit 60a0533, run again by hand, moved by at most 0.5 uV.
+  The ss / low-passives crossing moved by 0.04 uV. A sample run alone takes about 60 % as long.
+
+``make test`` also runs the channel's configuration with twelve jobs, so that each of its four
+planted faults gets three and simulates its row's three corners at once.
+
+The sign-off runs of commit 60a0533 (the old settings) and commit a70a3ad (these settings) differ only
+in these settings, and ``.ci/run`` took 2347 s and 1351 s. In the a70a3ad run the channel's rows
+took 933 s instead of 1617 s and the faults 383 s instead of 689 s. A stray hand run, whose logic
+file was gone, was left running beside the a70a3ad run; how much of a core it took was not measured.
+Every figure of the two runs is the same to the digits printed, except the following:
+
+.. list-table:: Figures that moved between the sign-off runs of commits 60a0533 and a70a3ad
+   :header-rows: 1
+   :widths: 26 16 29 29
+
+   * - Row
+     - Corner
+     - 60a0533
+     - a70a3ad
+   * - amplitude (Cp 0, 3 pF)
+     - tt
+     - 0.49538, 0.49307 V
+     - 0.495414, 0.493116 V
+   * - amplitude
+     - ss_cold
+     - 0.443296, 0.441423 V
+     - 0.443366, 0.441501 V
+   * - amplitude
+     - ff_hot
+     - 0.554815, 0.551931 V
+     - 0.554773, 0.5519 V
+   * - cp_gain_change
+     - tt / ss_cold / ff_hot
+     - 0.0406 / 0.0368 / 0.0453 dB
+     - 0.0404 / 0.0366 / 0.0451 dB
+   * - offset, mean -+ 3 sigma
+     - tt / ss_cold / ff_hot
+     - -6.6499, +4.9233 / -6.4708, +4.4929 / -7.3059, +5.3507 mV
+     - -6.6499, +4.9234 / -6.4708, +4.4930 / -7.3060, +5.3508 mV
+   * - ready
+     - ss_cold
+     - 475.005 us
+     - 475.007 us
+   * - offset_null, channel
+     - tt / ss_cold / ff_hot
+     - -0.1116 / +0.0261 / -0.2432 mV
+     - -0.1121 / +0.0275 / -0.2467 mV
+   * - offset_null, multiplier's configuration
+     - tt / ss_cold / ff_hot
+     - -0.1088 / +0.0236 / -0.2386 mV
+     - -0.1092 / +0.0250 / -0.2420 mV
+   * - model_agreement
+     - tt / ss_cold / ff_hot
+     - 0.0748 / 0.0716 / 0.0743 dB
+     - 0.0739 / 0.0700 / 0.0748 dB
+   * - active_current
+     - tt
+     - 263.07 uA
+     - 263.072 uA
+   * - powerdown_current, reference running and stopped
+     - ff_hot
+     - 0.0725682, 0.0749858 uA
+     - 0.0673654, 0.0749712 uA
+
+The power-down current with the reference running averages the reference buffers' switching
+spikes over 60 us. Hand runs at ff_hot with trtol 1, 3 and 7 read 0.0726, 0.0759 and 0.0674 uA, and
+0.0673 uA at trtol 7 with time steps a quarter as long: the figure is uncertain by about 5 nA,
+against a 2 uA limit. With the reference stopped it moved by 15 pA.
+
 Channel testbenches
 -------------------
 

@@ -43,7 +43,7 @@ and the loads and low-pass arms are interdigitated resistor pairs.
 ## Results
 
 <!-- results begin -->
-From `make test` (`signoff run` on each configuration) at commit 60a0533, finished 2026-12-21 07:27 UTC. Verdicts: spanull PASS, spanull_compensator PASS, spanull_multiplier PASS.
+From `make test` (`signoff run` on each configuration) at commit a70a3ad, finished 2026-12-21 09:18 UTC. Verdicts: spanull PASS, spanull_compensator PASS, spanull_multiplier PASS.
 
 "Extracted core" marks a figure simulated with the drawn multiplier and compensator extracted from their layout (Magic's extraction with each device's fingers merged); in the channel's testbenches the bias, front end and buffer are hand-written schematics with estimated wire loads, which signoff's own status column calls "schematic". "Model" marks a figure of the real-number model, whose parameters the same run measured on the transistors. Open items are listed in `signoff/pending`.
 
@@ -51,19 +51,19 @@ From `make test` (`signoff run` on each configuration) at commit 60a0533, finish
 
 | Row | Limit | Worst | Unit | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Gain change between Cp of 0 and 3 pF, whole channel with the extracted core | at most 1 | 0.045256 | dB | ff_hot | extracted core | met on the schematic |
-| Output offset from mid-supply after calibration, mean plus three sigma over mismatch | at least -15, at most 15 | -7.3059 | mV | ff_hot, 3sigma of 30 samples | extracted core | met on the schematic |
-| Enable to ready, +-20 fF at 10 Hz until the carrier is restored, output within 5 mV of final | at most 1000 | 475 | us | tt | extracted core | met on the schematic |
+| Gain change between Cp of 0 and 3 pF, whole channel with the extracted core | at most 1 | 0.045102 | dB | ff_hot | extracted core | met on the schematic |
+| Output offset from mid-supply after calibration, mean plus three sigma over mismatch | at least -15, at most 15 | -7.306 | mV | ff_hot, 3sigma of 30 samples | extracted core | met on the schematic |
+| Enable to ready, +-20 fF at 10 Hz until the carrier is restored, output within 5 mV of final | at most 1000 | 475.01 | us | ss_cold | extracted core | met on the schematic |
 | Equivalent input noise over 10 Hz to 1 kHz, Cp = 3 pF (estimate from .noise) | at most 10 | 5.6488 | aF | ss_cold | extracted core | met on the schematic |
 | Buffer output headroom to the upper rail into 10 kOhm and 20 pF at 1.62 V | at most 200 | 37.444 | mV | ss_cold vdd=1.62 | schematic | met on the schematic |
 | Buffer output headroom to the lower rail into 10 kOhm and 20 pF at 1.62 V | at most 200 | 9.1891 | mV | ff_hot vdd=1.62 | schematic | met on the schematic |
 | Active supply current | at most 440 | 263.07 | uA | tt | extracted core | met on the schematic |
-| Power-down supply current | at most 2 | 0.074986 | uA | ff_hot | extracted core | met on the schematic |
-| Enable to ready, stretch goal | at most 500 | 475 | us | tt | extracted core | met on the schematic (stretch) |
+| Power-down supply current | at most 2 | 0.074971 | uA | ff_hot | extracted core | met on the schematic |
+| Enable to ready, stretch goal | at most 500 | 475.01 | us | ss_cold | extracted core | met on the schematic (stretch) |
 | Equivalent input noise, stretch goal | at most 5 | 5.6488 | aF | ss_cold | extracted core | missed on the schematic (stretch) |
-| Output amplitude at 20 fF and 100 Hz, Cp of 0 and 3 pF, typical corner | at least 0.45, at most 0.55 | 0.49307 | V | tt | extracted core | met on the schematic |
-| Output amplitude at 20 fF and 100 Hz, Cp of 0 and 3 pF | at least 0.4, at most 0.6 | 0.44142 | V | ss_cold | extracted core | met on the schematic |
-| Imbalance left at the multiplier signal input after calibration, with +20 mV injected there and -20 mV on its reference | at least -1, at most 1 | -0.24321 | mV | ff_hot | extracted core | met on the schematic |
+| Output amplitude at 20 fF and 100 Hz, Cp of 0 and 3 pF, typical corner | at least 0.45, at most 0.55 | 0.49312 | V | tt | extracted core | met on the schematic |
+| Output amplitude at 20 fF and 100 Hz, Cp of 0 and 3 pF | at least 0.4, at most 0.6 | 0.4415 | V | ss_cold | extracted core | met on the schematic |
+| Imbalance left at the multiplier signal input after calibration, with +20 mV injected there and -20 mV on its reference | at least -1, at most 1 | -0.24669 | mV | ff_hot | extracted core | met on the schematic |
 | Lower -3 dB edge of the output (model) | at most 10 | 1 | Hz | tt | model | met on the schematic |
 | Upper -3 dB edge of the output (model) | at least 1000 | 1806.2 | Hz | ss_cold | model | met on the schematic |
 | High-pass corner of the compensation loop in track mode | at most 2 | 0.95277 | Hz | ff_hot | extracted core | met on the schematic |
@@ -72,7 +72,7 @@ From `make test` (`signoff run` on each configuration) at commit 60a0533, finish
 | Phase margin of the offset compensation loop, fast-acquire and track | at least 45 | 83.989 | deg | ff_hot | extracted core | met on the schematic |
 | Phase margin of the output buffer with 10 kOhm and 20 pF | at least 45 | 68.819 | deg | ff_hot | schematic | met on the schematic |
 | Enable to bias current within 5% of final, constant-gm bias with start-up | at most 20 | 9.3106 | us | ss_cold | schematic | met on the schematic |
-| Demodulated gain at 100 Hz, model against transistors | at most 0.5 | 0.07479 | dB | tt | model and extracted core | met on the schematic |
+| Demodulated gain at 100 Hz, model against transistors | at most 0.5 | 0.074835 | dB | ff_hot | model and extracted core | met on the schematic |
 | Self-checking sequencer bench around the channel model, failures | at most 0 | 0 |  | tt | RTL in Icarus | met |
 | Sequencer outputs unknown after reset, in Icarus | at most 0 | 0 |  | tt | RTL in Icarus | met |
 | Routing, DRC and antenna violations of the sequencer through the stock OpenROAD flow | at most 0 | 0 |  | tt | routed layout | met |
@@ -88,7 +88,7 @@ From `make test` (`signoff run` on each configuration) at commit 60a0533, finish
 
 | Row | Limit | Worst | Unit | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Imbalance left at the multiplier signal input after calibration, +20 mV injected there and -20 mV on its reference, multiplier extracted | at least -1, at most 1 | -0.23859 | mV | ff_hot | extracted core | met |
+| Imbalance left at the multiplier signal input after calibration, +20 mV injected there and -20 mV on its reference, multiplier extracted | at least -1, at most 1 | -0.24201 | mV | ff_hot | extracted core | met |
 
 <!-- results end -->
 
