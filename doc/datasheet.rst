@@ -359,7 +359,7 @@ parameters that the same run measured at each corner.
      - deg
      - extracted core
 
-The table comes from ``make test`` at commit a70a3ad (2026-12-21 09:18 UTC), in which every
+The table comes from ``make test`` at commit bfbbb86 (2026-12-21 10:21 UTC), in which every
 configuration ended SIGNOFF PASS. Typical is tt; min and max are taken over the three corners and,
 for the offset, over the 30 mismatch samples at each (mean less and plus three sigma). The noise is
 an estimate from .noise, because ngspice has no periodic noise analysis. The lower band edge is a

@@ -44,7 +44,7 @@ Sensitivity of the output to 1 % on one device at tt (offset testbench, no misma
 The share of each block is measured by ``make offset-terms``: each of the 30 samples is run again
 with the kit's mismatch switch cleared inside every block but one.
 
-.. list-table:: Offset testbench over 30 samples in the sign-off run of commit a70a3ad (core
+.. list-table:: Offset testbench over 30 samples in the sign-off run of commit bfbbb86 (core
    extracted, fingers merged)
    :header-rows: 1
 
@@ -215,7 +215,7 @@ code keeps between that point and the end of fast mode at ss_cold:
      - 305
      - 190
 
-In the sign-off run of commit a70a3ad (the README's table) the ready testbench at acq = 3 reads
+In the sign-off run of commit bfbbb86 (the README's table) the ready testbench at acq = 3 reads
 residual_settled_us of 65 us at tt, 115 us at ss_cold and 85 us at ff_hot. Fast mode ends at times
 set by the sequencer alone, so the margin at ss_cold is 70 us for acq = 0 and grows by 40 us a
 code. Every code keeps at least two fast time constants at ss_cold, so the

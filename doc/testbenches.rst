@@ -111,9 +111,10 @@ spikes over 60 us. Hand runs at ff_hot with trtol 1, 3 and 7 read 0.0726, 0.0759
 0.0673 uA at trtol 7 with time steps a quarter as long: the figure is uncertain by about 5 nA,
 against a 2 uA limit. With the reference stopped it moved by 15 pA.
 
-The sign-off run of commit 781e194, which changed only comments and docs, took 1594 s on the same
-machine. Its figures equal those of the a70a3ad run, except cp_gain_change at ff_hot (0.045103
-against 0.045102 dB), so the runs are not bit-for-bit repeatable.
+The sign-off runs of commits 781e194 and bfbbb86, which changed only comments and docs, took 1594 s
+and 1544 s on the same machine. Their figures equal those of the a70a3ad run, except cp_gain_change
+at ff_hot in the 781e194 run (0.045103 against 0.045102 dB), so the runs are not bit-for-bit
+repeatable. The README's table and the datasheet's come from the bfbbb86 run.
 
 Channel testbenches
 -------------------

@@ -43,7 +43,7 @@ and the loads and low-pass arms are interdigitated resistor pairs.
 ## Results
 
 <!-- results begin -->
-From `make test` (`signoff run` on each configuration) at commit a70a3ad, finished 2026-12-21 09:18 UTC. Verdicts: spanull PASS, spanull_compensator PASS, spanull_multiplier PASS.
+From `make test` (`signoff run` on each configuration) at commit bfbbb86, finished 2026-12-21 10:21 UTC. Verdicts: spanull PASS, spanull_compensator PASS, spanull_multiplier PASS.
 
 "Extracted core" marks a figure simulated with the drawn multiplier and compensator extracted from their layout (Magic's extraction with each device's fingers merged); in the channel's testbenches the bias, front end and buffer are hand-written schematics with estimated wire loads, which signoff's own status column calls "schematic". "Model" marks a figure of the real-number model, whose parameters the same run measured on the transistors. Open items are listed in `signoff/pending`.
 
