@@ -4,10 +4,10 @@ SHELL := bash
 
 configs := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 rtl_sources := rtl/spanull_sequencer.sv
-drawn := spanull_multiplier spanull_compensator
+drawn := spanull_multiplier spanull_compensator spanull_frontend
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all rtl layout layout-png sim test script-tests dr2 dr3 dr7 dr8 dr9 dr14 startup-mismatch overload crossings offset-terms model-record results clean
+.PHONY: all rtl layout layout-png sim test script-tests dr2 dr3 dr7 dr8 dr9 dr14 startup-mismatch overload static-range crossings offset-terms model-record results clean
 
 all: rtl layout
 
@@ -43,13 +43,14 @@ layout-png: layout
 sim: rtl
 	tclsh scripts/channel_sim.tcl
 
-# known answers for the testbenches' measurements, the model testbench's fits, the model and the
-# finger merge
+# known answers for the testbenches' measurements, the model testbench's fits, the model, the
+# finger merge and the node capacitance listing
 script-tests: rtl
 	tclsh tests/measure_tests.tcl
 	tclsh tests/parameters_tests.tcl
 	tclsh tests/model_tests.tcl
 	tclsh tests/merge_tests.tcl
+	tclsh tests/node_caps_tests.tcl
 
 # the configurations run side by side, each in its own folder, and their logs are printed in turn;
 # the two drawn cells' configurations take three jobs each, one for each corner of their row; the
@@ -97,6 +98,11 @@ startup-mismatch: rtl
 overload: rtl
 	tclsh scripts/records.tcl overload
 
+# the largest static sense-capacitor mismatch at which full scale still fits the output swing,
+# at ss_cold and 1.62 V
+static-range: rtl
+	tclsh scripts/records.tcl static_range
+
 # design review DR14: the ready testbench at ss_cold for acq 0 to 3, with the fast loop's margin
 dr14: rtl
 	tclsh scripts/records.tcl acquisition
@@ -104,6 +110,13 @@ dr14: rtl
 # block testbenches, offset and noise at the crossings of process, supply, temperature and passives
 crossings: rtl
 	tclsh scripts/records.tcl crossings
+
+# design review DR23: the transistor channel's gain at 10 Hz against 100 Hz at typical, each read at
+# the peak of a quarter period of sine from the carrier's return; the model testbench at tt gives
+# the netlists, then the two runs take about 55 minutes on one core
+.PHONY: band-low
+band-low: rtl layout
+	tclsh scripts/band_low.tcl
 
 # the model's band and full-scale linearity at each corner, against the transistor channel at tt
 model-record: rtl layout

@@ -18,7 +18,7 @@ vmid mid 0 {vdd/2}
 * Zopen is read on a second copy whose inverting input node is held at ac ground by a large capacitor.
 
 * closed copy
-xbiasc vdd 0 bias_en 0 vmidc vocmc refpc refnc fec multc compc ibufc spanull_bias
+xbiasc vdd 0 bias_en 0 vmidc vocmc refpc refnc fec multc compc ibufc ref_lostc spanull_bias
 vsrcpc srcpc 0 {vdd-0.45}
 vsrcnc srcnc 0 {vdd-0.45}
 rsrcpc srcpc inpc 500k
@@ -31,7 +31,7 @@ cloadc outc 0 20p
 iinjc 0 outc dc 0 ac 1
 
 * open copy
-xbiaso vdd 0 bias_en 0 vmido vocmo refpo refno feo multo compo ibufo spanull_bias
+xbiaso vdd 0 bias_en 0 vmido vocmo refpo refno feo multo compo ibufo ref_losto spanull_bias
 vsrcpo srcpo 0 {vdd-0.45}
 vsrcno srcno 0 {vdd-0.45}
 rsrcpo srcpo inpo 500k

@@ -22,7 +22,7 @@ ren ensrc en 50
 * blocks in the offset testbench's order, so that one seed draws the same mismatch in both
 xrefin ref 0 0 vdd vdd refbuf sky130_fd_sc_hd__buf_2
 xrefout refbuf 0 0 vdd vdd refclk sky130_fd_sc_hd__buf_4
-xbias vdd 0 bias_en refclk vmid vocm refp refn ib_fe ib_mult ib_comp ib_buf spanull_bias
+xbias vdd 0 bias_en refclk vmid vocm refp refn ib_fe ib_mult ib_comp ib_buf ref_lost spanull_bias
 xfe vdd 0 bias_en reset park car pm sp sn vmid vocm ib_fe feoutp feoutn spanull_frontend
 xmult vdd 0 bias_en feoutp feoutn corp corn refp refn ib_mult up un lpoutp lpoutn spanull_multiplier
 xcomp vdd 0 bias_en fast zero up un refp refn ib_comp corp corn spanull_compensator
@@ -31,7 +31,7 @@ xs pm sp sn dcin 0 spanull_sensor cp=0
 vdcin dcin 0 0
 rl out midbench 10k
 cl out 0 20p
-xseq vdd 0 refclk en vdd vdd 0 0 bias_en zero reset fast park ready spanull_sequencer_cosim
+xseq vdd 0 refclk en ref_lost vdd vdd 0 0 bias_en zero reset fast park ready spanull_sequencer_cosim
 
 .save v(out) v(ready)
 .tran 0.1u {tstop} 0 0.2u

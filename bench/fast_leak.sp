@@ -22,7 +22,7 @@ rref refsrc ref 50
 xrefin ref 0 0 vdd vdd refbuf sky130_fd_sc_hd__buf_2
 xrefout refbuf 0 0 vdd vdd refclk sky130_fd_sc_hd__buf_4
 
-xbias vdd 0 en refclk vmid vocm refp refn ibfe ibm ibc ibbuf spanull_bias
+xbias vdd 0 en refclk vmid vocm refp refn ibfe ibm ibc ibbuf ref_lost spanull_bias
 xmult vdd 0 en vocm vocm cm corn refp refn ibm up un outp outn spanull_multiplier
 xcomp vdd 0 en fast zero up un refp refn ibc cc corn spanull_compensator
 

@@ -32,7 +32,7 @@ vdc dcin 0 0
 * the input loop is opened at the injection capacitors. a kit capacitor of the same size, driven with
 * sp - icm_out + tcm, cancels the internal one's current and replaces it with one from the test source.
 .subckt cmcase vdd en reset park fast zero refclk car dcin outp outn tocm tcm params: cp=0
-xbias vdd 0 en refclk vmid vocmbias refp refn ibfe ibm ibc ibbuf spanull_bias
+xbias vdd 0 en refclk vmid vocmbias refp refn ibfe ibm ibc ibbuf ref_lost spanull_bias
 vocmac vocm vocmbias dc 0 ac 0
 xs pm sp sn dcin 0 spanull_sensor cp={cp}
 xfe vdd 0 en reset park car pm sp sn vmid vocm ibfe outp outn spanull_frontend

@@ -28,7 +28,7 @@ vdc dcin 0 0
 
 * front end in its channel: bias, sensor, and the multiplier with its correction held by zero
 .subckt frontcase vdd en reset park fast zero refclk car dcin sp sn outp outn params: cp=0
-xbias vdd 0 en refclk vmid vocm refp refn ibfe ibm ibc ibbuf spanull_bias
+xbias vdd 0 en refclk vmid vocm refp refn ibfe ibm ibc ibbuf ref_lost spanull_bias
 xs pm sp sn dcin 0 spanull_sensor cp={cp}
 xfe vdd 0 en reset park car pm sp sn vmid vocm ibfe outp outn spanull_frontend
 xmult vdd 0 en outp outn corp corn refp refn ibm up un lpp lpn spanull_multiplier

@@ -27,18 +27,18 @@ rref refsrc ref 50
 ren ensrc en 50
 xrefin ref 0 0 vdd vdd refbuf sky130_fd_sc_hd__buf_2
 xrefout refbuf 0 0 vdd vdd refclk sky130_fd_sc_hd__buf_4
-xseq vdd 0 refclk en 0 0 0 0 bias_en zero reset fast park ready spanull_sequencer_cosim
+xseq vdd 0 refclk en ref_lost 0 0 0 0 bias_en zero reset fast park ready spanull_sequencer_cosim
 
 * Cp = 0
 rcar0 carsrc car0 50
-x0 vdd 0 refclk bias_en zero reset fast park car0 pm0 sp0 sn0 out0 spanull_analog
+x0 vdd 0 refclk bias_en zero reset fast park car0 pm0 sp0 sn0 out0 ref_lost spanull_analog
 xs0 pm0 sp0 sn0 dcin 0 spanull_sensor cp=0
 rl0 out0 midbench 10k
 cl0 out0 0 20p
 
 * Cp = 3 pF
 rcar3 carsrc car3 50
-x3 vdd 0 refclk bias_en zero reset fast park car3 pm3 sp3 sn3 out3 spanull_analog
+x3 vdd 0 refclk bias_en zero reset fast park car3 pm3 sp3 sn3 out3 ref_lost3 spanull_analog
 xs3 pm3 sp3 sn3 dcin 0 spanull_sensor cp=3p
 rl3 out3 midbench 10k
 cl3 out3 0 20p

@@ -12,7 +12,7 @@ vzero zero 0 {vdd}
 
 * one chain for each amplitude; the carrier at the signal pair rises where the reference rises
 .subckt model_chain vdd refclk bias_en fast zero midbench up un params: amplitude=0
-xbias vdd 0 bias_en refclk vmid vocm refp refn ib_fe ib_mult ib_comp ib_buf spanull_bias
+xbias vdd 0 bias_en refclk vmid vocm refp refn ib_fe ib_mult ib_comp ib_buf ref_lost spanull_bias
 xdfe ib_fe ib_fe vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 bsp sigp 0 v = v(vocm) + {amplitude/2}*sin(2*pi*100k*time)
 bsn sign 0 v = v(vocm) - {amplitude/2}*sin(2*pi*100k*time)

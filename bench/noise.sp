@@ -26,7 +26,7 @@ vzero zero 0 0
 vreset reset 0 0
 vpark park 0 0
 
-xbias vdd 0 bias_en refclk vmid vocm refp refn ib_fe ib_mult ib_comp ib_buf spanull_bias
+xbias vdd 0 bias_en refclk vmid vocm refp refn ib_fe ib_mult ib_comp ib_buf ref_lost spanull_bias
 xfe vdd 0 bias_en reset park car pm sp sn vmid vocm ib_fe feoutp feoutn spanull_frontend
 xmult vdd 0 bias_en sigp feoutn corp corn refp refn ib_mult up un lpoutp lpoutn spanull_multiplier
 xcomp vdd 0 bias_en fast zero up un refp refn ib_comp corp corn spanull_compensator

@@ -25,9 +25,9 @@ rref refsrc ref 50
 ren ensrc en 50
 xrefin ref 0 0 vdd vdd refbuf sky130_fd_sc_hd__buf_2
 xrefout refbuf 0 0 vdd vdd refclk sky130_fd_sc_hd__buf_4
-xseq vdd 0 refclk en 0 0 0 0 bias_en zero reset fast park ready spanull_sequencer_cosim
+xseq vdd 0 refclk en ref_lost 0 0 0 0 bias_en zero reset fast park ready spanull_sequencer_cosim
 rcar carsrc car 50
-x0 vdd 0 refclk bias_en zero reset fast park car pm sp sn out spanull_analog
+x0 vdd 0 refclk bias_en zero reset fast park car pm sp sn out ref_lost spanull_analog
 xs pm sp sn dcin 0 spanull_sensor cp=0
 rl out midbench 10k
 cl out 0 20p

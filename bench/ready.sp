@@ -25,8 +25,8 @@ ren ensrc en 50
 * channel wired as in the spanull cell, with the null testbench's offsets put in
 xrefin ref 0 0 vdd vdd refbuf sky130_fd_sc_hd__buf_2
 xrefout refbuf 0 0 vdd vdd refclk sky130_fd_sc_hd__buf_4
-xseq vdd 0 refclk en vdd vdd 0 0 bias_en zero reset fast park ready spanull_sequencer_cosim
-xbias vdd 0 bias_en refclk vmid vocm refp refn ib_fe ib_mult ib_comp ib_buf spanull_bias
+xseq vdd 0 refclk en ref_lost vdd vdd 0 0 bias_en zero reset fast park ready spanull_sequencer_cosim
+xbias vdd 0 bias_en refclk vmid vocm refp refn ib_fe ib_mult ib_comp ib_buf ref_lost spanull_bias
 xfe vdd 0 bias_en reset park car pm sp sn vmid vocm ib_fe feoutp feoutn spanull_frontend
 xmult vdd 0 bias_en sigp feoutn corp corn refpoff refn ib_mult up un lpoutp lpoutn spanull_multiplier
 xcomp vdd 0 bias_en fast zero up un refp refn ib_comp corp corn spanull_compensator

@@ -7,6 +7,14 @@ if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
     set folder [file join $root build sequencer]
 }
 
+set parameter_file [file join $root model typical_parameters.tcl]
+if {$argc == 1} {
+    set parameter_file [file normalize [lindex $argv 0]]
+} elseif {$argc > 1} {
+    puts stderr "usage: tclsh bench/sequencer.tcl ?parameter file?"
+    exit 1
+}
+
 set benches {
     sequencer_tb       {rtl/spanull_sequencer.sv model/spanull_channel_model.sv tests/sequencer_tb.sv}
     sequencer_reset_tb {rtl/spanull_sequencer.sv tests/sequencer_reset_tb.sv}
@@ -61,9 +69,40 @@ proc parse {bench log text} {
     return $figures
 }
 
+# The channel model runs with the parameters that a model testbench run recorded. Every parameter
+# of the model must be given, so none falls back to its default.
+proc read_parameters {path} {
+    global root
+    if {![file isfile $path]} { stop "missing the model parameters $path" }
+    set reader [interp create -safe]
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    if {[catch {$reader eval $text} message]} {
+        interp delete $reader
+        stop "$path: $message"
+    }
+    if {[catch {$reader eval {set model_parameters}} parameters]} {
+        interp delete $reader
+        stop "$path sets no model_parameters"
+    }
+    interp delete $reader
+    source [file join $root model model.tcl]
+    if {[catch {dict size $parameters}] || [llength $parameters] % 2} { stop "$path: model_parameters is not a list of names and values" }
+    if {[catch {model::settings $parameters} message]} { stop "$path: $message" }
+    foreach name [dict keys $model::defaults] {
+        if {![dict exists $parameters $name]} { stop "$path gives no $name" }
+    }
+    set plusargs {}
+    dict for {name value} $parameters { lappend plusargs +$name=$value }
+    return $plusargs
+}
+
 cd $root
 file mkdir $folder
 set failures 0
+set plusargs(sequencer_tb) [read_parameters $parameter_file]
+set plusargs(sequencer_reset_tb) {}
 
 foreach {bench sources} $benches {
     foreach source $sources {
@@ -82,7 +121,7 @@ foreach {bench sources} $benches {
 
     set log [file join $folder $bench.log]
     cd $folder
-    set output [run $log vvp -n $image]
+    set output [run $log vvp -n $image {*}$plusargs($bench)]
     cd $root
     set figures [parse $bench $log $output]
 

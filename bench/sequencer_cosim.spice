@@ -1,15 +1,15 @@
 * sequencer for the testbenches: the compiled logic runs in Icarus through d_cosim,
 * and kit buffers drive the analog control nets so they see real edges
 
-.subckt spanull_sequencer_cosim vdd vss refclk en acq0 acq1 acq2 acq3 bias_en zero reset fast park ready
+.subckt spanull_sequencer_cosim vdd vss refclk en ref_lost acq0 acq1 acq2 acq3 bias_en zero reset fast park ready
 
 * pins into the logic
 * one threshold, because an unknown band turns every rising edge into two posedges (0 to x, x to 1)
-aref [refclk en acq0 acq1 acq2 acq3] [drefclk den dacq0 dacq1 dacq2 dacq3] seq_in
+aref [refclk en ref_lost acq0 acq1 acq2 acq3] [drefclk den dlost dacq0 dacq1 dacq2 dacq3] seq_in
 .model seq_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1e-10 fall_delay=1e-10
 
 * logic, its ports in declaration order with the acq bus most significant bit first
-aseq [drefclk den dacq3 dacq2 dacq1 dacq0] [dbias_en dzero dreset dfast dpark dready] seq_logic
+aseq [drefclk den dlost dacq3 dacq2 dacq1 dacq0] [dbias_en dzero dreset dfast dpark dready] seq_logic
 .model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/spanull_sequencer.vvp"]
 
 * back to the analog side

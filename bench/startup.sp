@@ -15,13 +15,13 @@ renable enable_src enable_in 50
 xenbuf enable_in 0 0 vdda vdda bias_en_a sky130_fd_sc_hd__buf_2
 vrefa refclk_src_a 0 pulse(0 {vdd} 0 5n 5n 4.995u 10u)
 rrefa refclk_src_a refclk_a 50
-xbiasa vdda 0 bias_en_a refclk_a vmid_a vocm_a refp_a refn_a fe_a mult_a comp_a buf_a spanull_bias
+xbiasa vdda 0 bias_en_a refclk_a vmid_a vocm_a refp_a refn_a fe_a mult_a comp_a buf_a ref_losta spanull_bias
 
 * supply ramp case, enable tied high
 vddb vddb 0 pwl(0 0 {tramp} {vdd})
 xenbufb vddb 0 0 vddb vddb bias_en_b sky130_fd_sc_hd__buf_2
 rrefb 0 refclk_b 50
-xbiasb vddb 0 bias_en_b refclk_b vmid_b vocm_b refp_b refn_b fe_b mult_b comp_b buf_b spanull_bias
+xbiasb vddb 0 bias_en_b refclk_b vmid_b vocm_b refp_b refn_b fe_b mult_b comp_b buf_b ref_lostb spanull_bias
 
 * receiving diodes
 vfea vdda top_fea 0

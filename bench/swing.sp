@@ -12,7 +12,7 @@ vdd vdd 0 {vdd}
 venable enable_src 0 pwl(0 0 1u 0 1.005u {vdd})
 renable enable_src enable_in 50
 xenbuf enable_in 0 0 vdd vdd bias_en sky130_fd_sc_hd__buf_2
-xbias vdd 0 bias_en 0 vmid vocm refp refn fe mult comp ibuf spanull_bias
+xbias vdd 0 bias_en 0 vmid vocm refp refn fe mult comp ibuf ref_lost spanull_bias
 xdfe fe fe vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * differential drive through a low-pass like the multiplier's, positive then negative

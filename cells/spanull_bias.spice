@@ -1,4 +1,4 @@
-.subckt spanull_bias vdd vss bias_en refclk vmid vocm refp refn ib_fe ib_mult ib_comp ib_buf
+.subckt spanull_bias vdd vss bias_en refclk vmid vocm refp refn ib_fe ib_mult ib_comp ib_buf ref_lost
 
 * enable logic
 xinven bias_en vss vss vdd vdd enb sky130_fd_sc_hd__inv_1 $ local complement for the switches
@@ -92,5 +92,20 @@ xrnd drvn refn vss sky130_fd_pr__res_high_po w=0.35 l=1800 $ matches rpd
 xrnh refhi refn vss sky130_fd_pr__res_high_po w=0.35 l=375 $ matches rph
 xrnl refn vss vss sky130_fd_pr__res_high_po w=0.35 l=565 $ matches rpl
 xcn refn vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ matches cp
+
+* reference watchdog
+* Each capacitor is recharged to vdd in one phase of the reference and drained in the other, so it
+* reaches the gate's threshold only when the reference stops in that phase, after about 20 us.
+* The clamps hold both at vdd while the bias is off, which also ends the sequencer's clear once
+* bias_en has fallen.
+xmwra watch_a refclk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ recharges in the low phase, 0.1 us against 5 us
+xmwrb watch_b refclkb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ recharges in the high phase
+xmwda watch_a ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tenth of m1, 0.1 ua drain
+xmwdb watch_b ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to mwda
+xcwa watch_a vss sky130_fd_pr__cap_mim_m3_1 w=33 l=33 $ 2.2 pf, 0.9 v in 20 us at 0.1 ua
+xcwb watch_b vss sky130_fd_pr__cap_mim_m3_1 w=33 l=33 $ matched to cwa
+xmwca watch_a bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp while the bias is off
+xmwcb watch_b bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp while the bias is off
+xnandw watch_a watch_b vss vss vdd vdd ref_lost sky130_fd_sc_hd__nand2_1 $ either capacitor drained
 
 .ends spanull_bias

@@ -72,8 +72,9 @@ xmndt ndt ndt vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.
 xmnot corp ndt vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to mndt
 
 * integrator
-* Referred to vdd, as corn is, so a supply step moves corp and corn together.
-xci vdd corp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=55 $ 99 pF in 1.8 pF plates
+* Referred to vdd, as corn is, so a supply step moves corp and corn together. The bottom plates sit
+* on vdd, so what the substrate couples into them lands on the supply, not on corp.
+xci corp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=56 $ 101 pF in 1.8 pF plates, eight columns of seven
 xmz corp zero corn vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 7 kOhm on, settles in under 2 us
 
 * correction gate reference
@@ -82,6 +83,9 @@ xmz corp zero corn vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2
 xrrep vdd cr vss sky130_fd_pr__res_high_po w=0.69 l=1210 $ 575 kOhm, 0.58 V at 1 uA
 xmprep corn corn cr vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ quarter of the correction device at a quarter of its current
 xmnrep corn bn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of mnb, 1 uA
-xccn1 vdd corn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF decoupling
+* corn is a 0.6 Mohm node, so its generator's current noise near the carrier reaches the correction
+* pair as noise at the signal input. Decoupled at the carrier it drops from about half of the
+* channel's sideband noise to a few percent.
+xccn1 corn vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=7 $ 12.6 pF, 126 kOhm at the carrier, bottom plates on vdd
 
 .ends spanull_compensator

@@ -81,10 +81,23 @@ xcc icm_zero icm_out sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3 $ 1.6 pf miller, t
 * injection capacitors
 * 3 pf a side, stacked on both mim levels with the electrode on the shared middle plate, because
 * their mismatch injects a false dc at carrier phase that calibration cannot see
-xccmpa sp icm_out sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 $ 1.5 pf, lower half
-xccmpb icm_out sp sky130_fd_pr__cap_mim_m3_2 w=27.2 l=27.2 $ 1.5 pf, upper half over the same area
-xccmna sn icm_out sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 $ 1.5 pf, lower half
-xccmnb icm_out sn sky130_fd_pr__cap_mim_m3_2 w=27.2 l=27.2 $ 1.5 pf, upper half over the same area
+* each half is four units of its own, not m=4, so that every unit draws its own mismatch
+xccmpa1 sp icm_out sky130_fd_pr__cap_mim_m3_1 w=13.53 l=13.53 $ quarter of the 1.5 pf lower half, four within 0.1 % of one 27.2 um plate
+xccmpa2 sp icm_out sky130_fd_pr__cap_mim_m3_1 w=13.53 l=13.53 $ lower unit, as xccmpa1
+xccmpa3 sp icm_out sky130_fd_pr__cap_mim_m3_1 w=13.53 l=13.53 $ lower unit, as xccmpa1
+xccmpa4 sp icm_out sky130_fd_pr__cap_mim_m3_1 w=13.53 l=13.53 $ lower unit, as xccmpa1
+xccmpb1 icm_out sp sky130_fd_pr__cap_mim_m3_2 w=13.53 l=13.53 $ upper unit over xccmpa1
+xccmpb2 icm_out sp sky130_fd_pr__cap_mim_m3_2 w=13.53 l=13.53 $ upper unit over xccmpa2
+xccmpb3 icm_out sp sky130_fd_pr__cap_mim_m3_2 w=13.53 l=13.53 $ upper unit over xccmpa3
+xccmpb4 icm_out sp sky130_fd_pr__cap_mim_m3_2 w=13.53 l=13.53 $ upper unit over xccmpa4
+xccmna1 sn icm_out sky130_fd_pr__cap_mim_m3_1 w=13.53 l=13.53 $ matched to xccmpa1
+xccmna2 sn icm_out sky130_fd_pr__cap_mim_m3_1 w=13.53 l=13.53 $ matched to xccmpa1
+xccmna3 sn icm_out sky130_fd_pr__cap_mim_m3_1 w=13.53 l=13.53 $ matched to xccmpa1
+xccmna4 sn icm_out sky130_fd_pr__cap_mim_m3_1 w=13.53 l=13.53 $ matched to xccmpa1
+xccmnb1 icm_out sn sky130_fd_pr__cap_mim_m3_2 w=13.53 l=13.53 $ upper unit over xccmna1
+xccmnb2 icm_out sn sky130_fd_pr__cap_mim_m3_2 w=13.53 l=13.53 $ upper unit over xccmna2
+xccmnb3 icm_out sn sky130_fd_pr__cap_mim_m3_2 w=13.53 l=13.53 $ upper unit over xccmna3
+xccmnb4 icm_out sn sky130_fd_pr__cap_mim_m3_2 w=13.53 l=13.53 $ upper unit over xccmna4
 
 * dc hold, sets the amplifier output to vocm
 xmphd1 hold_a hold_a icm_out icm_out sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ standard vt keeps the hold corner low at ff_hot
@@ -97,8 +110,14 @@ xmphr icm_out reset_b icm_hold icm_out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
 xchold icm_hold vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.5 pf keeps the hold loop weak at the carrier
 
 * feedback capacitors
-xcfn outn sp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1.0 pf, sets the charge gain
-xcfp outp sn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1.0 pf, sets the charge gain
+xcfn1 outn sp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ quarter of the 1.0 pf that sets the charge gain, four within 0.1 % of one 22.2 um plate
+xcfn2 outn sp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ unit of xcfn, as xcfn1
+xcfn3 outn sp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ unit of xcfn, as xcfn1
+xcfn4 outn sp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ unit of xcfn, as xcfn1
+xcfp1 outp sn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ matched to xcfn1
+xcfp2 outp sn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ matched to xcfn1
+xcfp3 outp sn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ matched to xcfn1
+xcfp4 outp sn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ matched to xcfn1
 
 * pseudo-resistors
 * the gate comes from a replica on the outputs, because a pseudo-resistor with vgs = 0 moves over
@@ -116,13 +135,5 @@ xmnrn outn reset sp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218
 xmprn outn reset_b sp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ completes the gate where the nmos is weak
 xmnrp outp reset sn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to mnrn
 xmprp outp reset_b sn vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to mprn
-
-* wire estimates
-cwsp sp vss 5f
-cwsn sn vss 5f
-cwop outp vss 5f
-cwon outn vss 5f
-cwpm pm vss 10f
-cwic icm_out vss 10f
 
 .ends spanull_frontend

@@ -45,6 +45,8 @@ xrln vl un vss sky130_fd_pr__res_high_po w=2.85 l=872 $ matched to xrlp
 * inputs cost 9 % of gain, which the 0.58 V load drop makes up.
 xrfp up outp vss sky130_fd_pr__res_high_po w=0.69 l=420 $ 200 kOhm, corner 2.4 kHz with 131 pF across
 xrfn un outn vss sky130_fd_pr__res_high_po w=0.69 l=420 $ matched to xrfp
-xcf outp outn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=72 $ 131 pF in 1.8 pF plates, corner 2.4 kHz with the arms
+* Half of the plates face each way, so each output carries the same bottom-plate capacitance.
+xcfp outp outn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=36 $ 131 pF with xcfn in 1.8 pF plates, corner 2.4 kHz with the arms
+xcfn outn outp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=36 $ bottom plates on outp
 
 .ends spanull_multiplier

@@ -3,12 +3,17 @@ Spanull datasheet
 
 Spanull is a capacitive vibration-sensor readout for SKY130. It drives the proof mass of a MEMS
 differential capacitor with a 100 kHz carrier, converts the sense charge to a voltage, demodulates
-it against the carrier reference and delivers the sensor's motion from below 1 Hz to about 2 kHz
-at 25 mV/fF (0.5 V at 20 fF) about mid-supply. The channel removes its own offset at every enable by
+it against the carrier reference and delivers the sensor's motion from DC to about 2 kHz at
+25 mV/fF (0.5 V at 20 fF) about mid-supply. Because the band reaches DC, a static offset of the
+sensor itself (a mismatch of the two sense capacitors at rest, or gravity on the proof mass) reaches
+the output at full gain; the largest that full scale still fits beside is given under Operating
+conditions. The channel removes its own offset at every enable by
 multiplicative feedback: a second Gilbert multiplier on the same reference senses the unfiltered
 demodulator output, integrates it and drives a correction pair below the forward multiplier's
 quad. With the proof mass parked, calibration takes a count of reference periods set by the
-``acq`` pins, after which ``ready`` rises, within 1 ms for every code. There is no trim.
+``acq`` pins, after which ``ready`` rises, within 1 ms for every code. There is no trim. If the
+reference stops, ``ready`` falls within five reference periods and the channel stays powered down
+until the reference returns, when it calibrates again.
 
 Block diagram
 -------------
@@ -23,16 +28,20 @@ Block diagram
                          \---------/       (charge amp,       | up/un (unfiltered)
                                             input and output  +-----> compensator
                                             CM feedback)
-   ref --[kit buffers]--+--> bias block (constant-gm bias, vmid, vocm, reference network) --> refp/refn
+   ref --[kit buffers]--+--> bias block (constant-gm bias, vmid, vocm, reference network,
+                        |                reference watchdog) --> refp/refn, ref_lost
                         +--> sequencer --> bias_en, zero, reset, fast, park, ready
    en, acq[3:0] --------/
 
-The multiplier and the compensator form the drawn core (117,000 and 92,000 um2, mostly MIM):
+The front end, the multiplier and the compensator are drawn (about 40,500, 123,900 and
+101,400 um2, mostly MIM); the bias block and the buffer are not drawn yet:
 
+.. image:: spanull_frontend_layout.png
+   :width: 30%
 .. image:: spanull_multiplier_layout.png
-   :width: 45%
+   :width: 30%
 .. image:: spanull_compensator_layout.png
-   :width: 45%
+   :width: 30%
 
 Pins
 ----
@@ -72,7 +81,8 @@ Pins
      - Demodulated output about mid-supply, for 10 kOhm and 20 pF.
    * - ``ready``
      - output
-     - High once the calibrated output is valid.
+     - High once the calibrated output is valid. Falls within five reference periods if the
+       reference stops, and rises again only after a new calibration once it returns.
 
 Operating conditions
 --------------------
@@ -116,7 +126,13 @@ Operating conditions
      -
 
 The host must hold ``en`` low for at least one reference period after the supply is valid, and
-keep ``ref`` running from before ``en`` rises until ``ready``.
+keep ``ref`` running from before ``en`` rises and for as long as it reads the output.
+
+A static sense-capacitor mismatch (or any static dC) shifts the output by the full channel gain, so
+it takes part of the output swing that full scale needs. At ss_cold and 1.62 V, 20 fF of signal still stays 200 mV inside
+either rail beside a static mismatch of up to 13.7 fF of either sign, 1.4 % of the 1 pF sense
+capacitors (``make static-range`` run on the working tree of 2026-12-21: the transistor channel
+with the front end and the core extracted, dC ramped slowly through both swing limits).
 
 Operation
 ---------
@@ -140,7 +156,10 @@ Start-up sequence
 -----------------
 
 The sequencer counts rising edges of ``ref``. ``en`` low clears every flop at once; its rise is
-synchronized to ``ref``. ``acq`` is latched on the rising edge of ``en`` itself, so it must be
+synchronized to ``ref``. The bias block's reference watchdog clears the sequencer the same way when
+``ref`` stops high or low for two to four periods (1.3 to 3.3 periods over the corners, 0 to 70 C
+and 1.62 to 1.98 V), which takes ``ready`` low; when ``ref`` returns, the sequence starts over from
+the off state as after a rise of ``en``. ``acq`` is latched on the rising edge of ``en`` itself, so it must be
 stable when ``en`` rises and may change afterwards.
 
 .. list-table::
@@ -421,6 +440,9 @@ stated. The design notes give each run in full.
    * - Bias start-up over 30 mismatch samples
      - within 5 % of final in 9.6 us at ss_cold and 7.2 us at ff_hot, every sample
      - ``make startup-mismatch``
+   * - Static sense-capacitor mismatch beside full scale, ss_cold at 1.62 V
+     - up to 13.7 fF of either sign keeps 20 fF of signal 200 mV inside the rails
+     - ``make static-range``
    * - Crossings: ss at 70 C, ff at 0 C, ff at 70 C and 1.62 V, passives against the transistors
      - every block testbench meets its row; offset with no mismatch within 0.16 mV, noise up
        to 6.4 aF, track corner up to 1.7 Hz, phase margins at least 59.9 deg

@@ -294,3 +294,147 @@ Baseband noise of devices ahead of the quad
    pseudo-resistors, the compensator and the bias core that feeds it straight to the output. In
    operation the quad moves their noise to the carrier. The baseband term counts the multiplier's
    loads and low-pass resistors and the buffer, and reads 1.1 aF at tt.
+
+Drawn core
+----------
+
+Logic gate contacts beside corn
+   With every pair of the compensator shielded, bias_en still reached corn with 0.80 fF against
+   0.07 fF at corp. The zero switch's corn source was the last strip of its cell, and the inverter
+   placed next to it leaves its bias_en gate contact sideways, just beside that strip. The two
+   inverters now open the row, and the zero switch closes it with nothing beyond corn.
+
+Quad gate contacts beside one join
+   With every track and spine of the multiplier shielded, refp still coupled 0.59 fF more to jp
+   than to jn, and refn 0.73 fF more to jn than to jp. Each quad unit's short gate leaves sideways
+   past its drain, beside the source of the unit to its left, and in the two rows ordered 1234 4321
+   and 4321 1234 refp's units found jp there five times and jn twice. The second row is now ordered
+   3142 2413, which gives each reference as many jp as jn neighbours (three each for refp, four
+   each for refn), and the difference fell to 0.02 fF.
+
+Front end drawn
+---------------
+
+Shared band drops on one column
+   The first drawing of the front end shorted sp, sn and outn together. The input row and the
+   pmos row above it share one band, and a drop from each row came down on the same column, one to
+   its track low in the band and the other from above to a track higher up. The layout script now
+   checks every pair of drops of different nets before it writes the cell and stops on an overlap.
+   The output cascodes moved to the top source rows, and the two halves of the pmos row stand
+   10 um apart about the axis, which leaves no overlap.
+
+Rails drawn only up to each row's start
+   LVS reported devices that reached vdd or vss only through the well or the substrate. The rails
+   of the centred rows ran from the spines to the first device only, so a device beyond a gap
+   between two guard rings reached its rail through the well or the substrate alone. The metal1
+   rail of every row now runs from its last device to the spine.
+
+Bottom bar under a stacked MIM
+   With the cap_mim_m3_2 plate set 2.4 um aside from the cap_mim_m3_1 plate below it, Magic
+   reported its contact crossing the lower contact (cap2m.8). Aligned exactly over the lower
+   contact, the upper plate comes within 1.16 um of the lower plate's generated bottom contact bar
+   (cap2m.11 asks for 1.34 um), and its metal4 would short that bar, which is icm_out, to sp. The
+   bar and its via3 are erased from the lower plate's cell, and icm_out reaches the lower bottom
+   plate through metal3 and a via3 beyond the stack.
+
+Shared guard rings of narrow devices
+   Magic and KLayout reported mcon spacing under 0.19 um between the two 8/0.35 T-gate pmos. Each
+   ring's contact bar ends so near its side that two rings drawn on one centre line put the bars
+   0.17 um apart. Devices whose ring is under 2 um wide now keep 1 um from their neighbours. The
+   wells of the hold's pmos, which then stood 0.47 um apart (nwell.2a), are joined by one well
+   over each row, as for the vdd rows. Two equal 13-finger halves of the tail side by side gave
+   the same mcon error at their shared ring, so the tail is drawn as halves of 14 and 12 fingers.
+
+Model testbench's loop and gain figures
+---------------------------------------
+
+Correction held at zero in fast mode
+   The first loop deck held zero for 20 us with fast mode already on, and its measure of the slew
+   found no crossing on one side. The integrator drove corp to a rail through the zero switch and
+   dragged corn with it (both near 0.1 V at the end of zero with 150 mV at the signal pair), so
+   corp - corn jumped when zero fell while corn returned to its level. Fast mode now starts as zero
+   falls, and corp - corn starts from zero in both chains.
+
+Sequencer registers at zero in Verilator
+   The model's peak reading differed by 0.7 % between Icarus and Verilator, while the least-squares
+   fundamental agreed to the last digit. Verilator starts the sequencer's registers at zero instead
+   of unknown, which released zero, reset and park before enable, and the peak reading's cosine runs
+   from time zero. The model testbench now pulses en at 0.5 ns, so the sequencer's asynchronous
+   reset sets its outputs in both simulators, and the two traces agree to about 1e-9 V.
+
+Front end capacitor arrays
+--------------------------
+
+Electrode stubs near unrelated MIM plates
+   The first drawing of the two arrays failed cap2m.2b and cap2m.2b_a in KLayout and cap2m.11 in
+   Magic. The metal4 stub that takes a right-hand stack unit across to the sp riser ended 0.87 um
+   from the middle plate of the left-hand unit in the same row, where the bottom plates of
+   cap_mim_m3_2 must keep 1.2 um apart. The metal4 under each icm_out via4 between two stack rows
+   came within 1.19 um of the cap_mim_m3_2 plates above and below it, where cap2m.11 asks for
+   1.34 um from unrelated metal4. The stack columns now stand 2.8 um further apart and the feedback
+   columns 2.7 um, the risers are 3.2 um apart instead of 1.2 um, and the stack rows are 18 um apart
+   instead of 17.5 um.
+
+Unequal electrodes from the stub rows
+   With the stubs of the left column 2.5 um above each row's centre and those of the right column
+   2.5 um below it, Magic gave sn 1.62 fF more than sp, nearly all of it to vss. A scratch drawing
+   with the electrodes of the A and B units exchanged turned the sign of the difference, and one
+   with the stub offsets exchanged left 0.14 fF. The stubs of the left column now leave below the
+   row centre and those of the right column above it.
+
+Noise and the watchdog
+----------------------
+
+Noise stretch missed by the correction reference
+   The noise estimate stayed at 5.2 to 5.7 aF against the 5 aF stretch row from the first channel
+   on, and the front end was taken for its cause. Split device by device at ss_cold, half of the
+   sideband noise came from the compensator's correction reference ``corn`` and the bias chain that
+   feeds it: ``corn`` is a 0.6 MOhm node, decoupled by one 1.8 pF plate, and the correction pair
+   passes its noise near the carrier to the signal input. ``corn`` now carries 12.6 pF, and the
+   estimate fell to 3.6 aF at ss_cold with the front end from its schematic, with no change of
+   current.
+
+Hand runs without the kit's compatibility mode
+   Scratch copies of signoff's decks, run by hand, showed the drawn front end's output common mode
+   0.2 V below its schematic's and a merged lvt device (w = 4 um, l = 1 um, two fingers) failing the
+   model's parameter check, which pointed at the finger merge. signoff runs ngspice with
+   ngbehavior=hsa, under which the kit bins a device of nf fingers by the width of one finger; by
+   hand the whole width picked another bin. With hsa the two netlists agree to 0.2 mV and every
+   device form of the channel passes the model check at ss, tt and ff from 0 to 70 C. Nothing in
+   the circuit changed, and scratch decks now carry a .spiceinit with ngbehavior=hsa.
+
+Hold window opened on the ready edge
+   The first ref_loss testbench found ready low while the reference ran at 1.98 V, at every corner
+   that was run at that supply. Its window for the lowest ready level began at the time of ready's
+   own crossing, printed to five digits, which fell a fraction of a nanosecond before the crossing,
+   so the minimum was the foot of the edge. The window now opens 1 us after the crossing, and a
+   known-answer case with a 2 us dip in the window shows that a real fall is still caught.
+
+Model testbench after the drawn front end
+-----------------------------------------
+
+Carrier feedthrough read as front-end gain
+   Once the front end was simulated from its drawing, gain_error_db rose from 0.03 to 0.29 dB at
+   tt while the transistor channel's gain hardly moved. The static deck took fe_gain from the
+   in-phase output for a fixed 1 fF, and the drawn front end couples the carrier into sp and sn
+   unequally, which added 0.069 mV to the 1.959 mV that 1 fF gives at the output (3.6 %). In the
+   channel that part is a constant, which the gain reading removes with the rest level and the
+   compensator nulls. The deck now takes half the change between +1 and -1 fF, and fe_gain fell
+   from 1.567 to 1.512 mV/fF at tt.
+
+Chopped imbalance converted at the baseband gain
+   The model's loop acquired a 20 mV imbalance faster than the transistors at ss_cold (a residual
+   time constant of 17 us against 26 us), because it converted a static imbalance to up - un at
+   the small-signal slope of the fitted tanh, 13.3 V/V. The reference chops such an imbalance into
+   a square at the carrier, where the low-pass capacitor shorts the 200 kOhm arms across the
+   100 kOhm loads, and up - un keeps only 9.07 V/V of it at tt. The model now forms up - un from
+   mult_chop of the multiplier's output and the rest from the low-pass, with mult_chop measured by
+   ``model_chop.sp``. With that alone, in a scratch run at tt, the model acquired in 80 us against
+   the transistors' 50 us, because it left out corn, which the integrator drags with corp while
+   zero is high and which then returns and adds to the correction. With that part added (comp_share
+   and corn_tau from the loop deck) the model read 40 against 50 us at tt and 60 against 110 us at
+   ss_cold. corp and corn already stand above corn's rest when the bias comes on, 0.08 V at tt
+   and 0.18 V at ss_cold in the acquisition deck, because in power-down with zero high corn's
+   generator is off and pulls both up through the zero switch. When zero falls that part returns
+   with corn and works against the correction. A fourth chain of the loop deck now measures the
+   drift in power-down (off_start, off_level and off_tau), and the model carries it.

@@ -244,3 +244,94 @@ transistor runs at tt. The doc/ folder was not part of that reading.
      - minor
      - make deletes the target of a failed rule.
      - Now: Makefile.
+
+Review of the signed-off channel and of the plan beyond the specification
+------------------------------------------------------------------------
+
+The signed-off channel was run again from a clean clone, and its layout scripts, extractions, model,
+model testbench, sequencer testbenches and flow were read. The plan's two new parts, the rest of
+the channel drawn and force feedback with a self-test, were read by one reviewer who had no part in
+them. Cases DR18 to DR22 concern force feedback, which is not built yet; their tests come with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 9 27 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR18
+     - An analog hold of the force integrator across power-down leaks its null away under duty
+       cycling (10 pA over 100 ms off removes 1 pC, 2 ms on returns about 0.24 pC).
+     - serious
+     - Force feedback is a mode for continuous operation; no retention is claimed.
+     - Waits for the force-feedback mode: the datasheet's statement and the integrator's droop over
+       100 ms at ff_hot, recorded.
+   * - DR19
+     - An unchopped force integrator leaves its own offset (about 10 mV one sigma) and its node
+       leakage over gm at the low-pass output.
+     - serious
+     - Integrator chopped at input and output on the same reference edges; node leakage under
+       about 0.4 pA at ff_hot.
+     - Waits for the force-feedback mode: block testbench of the integrator's offset over 30
+       samples and of its node leakage.
+   * - DR20
+     - The self-test step plus the null of a 20 fF rest offset exceed the followers' range at
+       1.62 V, so a good part fails its self-test.
+     - serious
+     - Step of 0.1 V with its sign opposite to u or to the output, latched when st rises; the
+       limit applies to the sum.
+     - Waits for the force-feedback mode: self-test testbench at every corner, rest offsets of 0
+       and 20 fF.
+   * - DR21
+     - Nothing planned sees the force loop's sign, so swapped integrator inputs pass every check.
+     - serious
+     - A signed transistor check against the model's rate, and the model's loop sign from it.
+     - Waits for the force-feedback mode: that testbench at every corner and a planted fault
+       swapping the integrator's inputs.
+   * - DR22
+     - The force loop's gain was worked at the output with the bare spring; at the low-pass output
+       with the carrier on the crossover is 0.67 Hz with 0.4 nS.
+     - minor
+     - Numbers restated at the low-pass output with the carrier on.
+     - Waits for the force-feedback mode: the model's loop crossover at every corner.
+   * - DR23
+     - The model's lower band edge could never fail (it was the 1 Hz floor of the sweep), and no
+       transistor run measured the response below 100 Hz.
+     - serious
+     - The model sweeps to 0.01 Hz and prints the floor as a bound; the README and the datasheet say
+       that the channel passes the sensor's motion down to DC.
+     - Now: model testbench (band_low_hz); make band-low records the transistor channel at 10 Hz
+       against 100 Hz at tt (+0.017 dB, design notes).
+   * - DR24
+     - Two model parameters were constants, the loop sign was wired, and the only comparison with
+       the transistors ran at zero offset, where the loop does nothing.
+     - serious
+     - The fast-acquire range, the correction limit and the loop sign measured by block testbenches
+       at each corner; the acquisition time compared with the transistors' (row model_acquisition,
+       20 %).
+     - Now: model testbench rows; the correction-pair fault planted against the model's row too.
+   * - DR25
+     - The model's and the transistors' gains were read by different measures, 0.07 dB apart on the
+       same waveform.
+     - minor
+     - One measure for both: the output at the cosine's peak less the rest level.
+     - Now: model testbench (gain_error_db); known-answer tests of the shared measure.
+   * - DR26
+     - The drawn core put the integrator's bottom plates on corp and all 72 low-pass bottom plates on
+       outn, and ran reference tracks beside only one side of several pairs (10 fF against 0.3 fF
+       at sign).
+     - minor
+     - Bottom plates on vdd; the low-pass array in two halves of opposite orientation; vss shields
+       beside every pair and a balanced quad order.
+     - Now: node capacitances before and after in the design notes (scripts/node_caps.tcl); make dr2
+       run again.
+   * - DR27
+     - With the reference and the carrier stopped after ready, ready stays high while the output
+       drifts, because the sequencer's own clock is the one that stopped.
+     - serious
+     - A reference watchdog in the bias block clears the sequencer asynchronously.
+     - Now: ref_loss testbench rows ref_loss_ready (at most five periods at every corner) and
+       ref_running_ready (0 and 70 C, 1.62 and 1.98 V); the sequencer testbench's lost_run cases.

@@ -169,17 +169,35 @@ Channel testbenches
        and in power-down again after en, carrier and reference stop together.
      - powerdown_ua (twice), active_ua
    * - model
-     - A command (``bench/model.tcl``) that runs three decks side by side at the corner, each with
+     - A command (``bench/model.tcl``) that runs six decks at the corner, three at a time, each with
        signoff's models and netlists. ``model_static.sp`` holds the reference high: the front end's
-       output in phase with the carrier per fF, its high-pass, the low-pass corner seen at the
+       output in phase with the carrier per fF (half the change between +1 and -1 fF, which leaves
+       out the carrier's own feedthrough), its high-pass, the low-pass corner seen at the
        output, the gain from up - un to the output at 10 Hz, the correction gain against the signal
-       gain, the integrator's rate per volt of up - un in fast and track mode, and the output
-       limits with the multiplier overdriven. ``model_multiplier.sp`` chops 5 and 31 mV of carrier
-       at the signal pair and reads the mean of up - un once the low-pass has settled; the model's
-       tanh amplitude and scale are fitted to the two means. ``model_channel.sp`` is the gain
-       testbench's channel at Cp = 0. The model then runs at 100 Hz and 20 fF, and its band edges
-       are found by bisection on log frequency, from 100 Hz down to 1 Hz and up to 20 kHz.
-     - gain_error_db (absolute), band_low_hz, band_high_hz, and every model parameter
+       gain with the phasors of both, the integrator's rate per volt of up - un in fast and track
+       mode, and the output limits with the multiplier overdriven. ``model_loop.sp`` releases the
+       correction in fast mode with 150 mV of either sign at the signal pair, more than the
+       correction can cancel, and reads the slew between 0.1 and 0.3 V of corp - corn and where the
+       correction stops. A third chain in the same deck runs fast mode for 10 us with zero still
+       high and reads corp's slew before and after zero falls, and corn's distance from its rest
+       at 1 and 11 us after the release. A fourth stays in power-down with zero rising at 1 us and
+       reads corp against corn's rest at 5, 45 and 85 us, for a first-order fit of its drift.
+       ``model_multiplier.sp`` chops 5 and 31 mV of carrier at
+       the signal pair and reads the mean of up - un once the low-pass has settled.
+       ``model_chop.sp`` holds 2 mV of each sign at the signal pair with the reference switching
+       and reads half the difference of the two demodulated means of up - un over 150 to 200 us.
+       ``model_channel.sp`` is the gain testbench's channel at Cp = 0 and writes its output.
+       ``model_acquire.sp`` is the null
+       testbench's channel from enable at acq = 0 with its offsets and a 2 mV step at 240 us, and
+       writes the demodulated up - un. The model then runs in Verilator. Its gain and the
+       transistors' are read the same way from the two outputs, at the 20 fF cosine's peak less the
+       rest level before the carrier returns. The model's band edges are found by bisection on log
+       frequency from 100 Hz down to 0.01 Hz and up to 20 kHz. The acquisition time of each is the end of the
+       last reference period, counted from the rise of bias_en up to 240 us, whose mean residual at
+       the signal input reaches 1 mV (the transistors' residual is up - un demodulated, over the gain
+       that the step shows). A residual still outside 1 mV at 240 us gives acquire_error_pct = 100.
+     - gain_error_db (absolute), band_low_hz, band_high_hz, acquire_error_pct, acquire_model_us,
+       acquire_transistor_us, and every model parameter
 
 Block testbenches
 -----------------
@@ -220,16 +238,28 @@ pair's gate gave 71.4 degrees against the testbench's 73.6 degrees at tt.
    * - startup
      - The bias block with an enable ramp and with a supply ramp.
      - bias_settle_us (each case)
+   * - ref_loss
+     - The bias block with the co-simulated sequencer (acq = 0) and the four receiving diodes. The
+       reference stops low after its edge at 455 us, returns at 520 us and stops high at 920 us.
+       Each drop is the time from the last reference edge to the fall of ready, in periods; a dip
+       is any fall of ready between 1 us after it rises and the stop. Also run at 0 and 70 C and
+       at 1.62 and 1.98 V at each corner.
+     - drop_periods (each stop), ready_dips (each run)
 
 Logic testbenches
 -----------------
 
 ``bench/sequencer.tcl`` compiles and runs two Icarus testbenches and fails on any line it cannot
-read. ``tests/sequencer_tb.sv`` runs the sequencer around the channel model (default parameters,
-+20 mV at the signal input) at acq 0, 1, 9, 10 and 15, checks every output against the state table
-in every period, the carrier's return on a rising edge, the ready time, the output within 5 mV of
-its final value and the residual at the signal input within 1 mV at ready, acq changed after en
-rises, en dropped in each state, and en dropped with the reference stopped high and low.
+read. ``tests/sequencer_tb.sv`` runs the sequencer around the channel model with the typical
+parameters in ``model/typical_parameters.tcl``, which ``scripts/record_model_parameters.tcl``
+writes from a model testbench run at tt and which the bench checks for every parameter of the model.
+The model carries the null testbench's +20 mV at the signal input (it has no input for the -20 mV on
+refp). The testbench runs acq 0, 1, 9, 10 and 15, checks every output against the state table in
+every period, the carrier's return on a rising edge, the ready time, the output within 5 mV of its
+final value and the model's signal input within 1 mV at ready, acq changed after en rises, en
+dropped in each state, and en dropped with the reference stopped high and low. A dead loop (both
+integrator rates zero, ``tests/cases/sequencer_dead_loop.tcl``) fails every run's check at ready,
+which ``tests/model_tests.tcl`` confirms.
 ``tests/sequencer_reset_tb.sv`` counts outputs that are ever unknown or away from their off values
 while en is low, from power-up and after en falls from ready (between edges, on an edge, and with
 the reference stopped). Their figures are failures and unknown_outputs.
@@ -249,7 +279,7 @@ Testbenches kept out of CI
 
 These decks run through ``scripts/records.tcl``, which builds each deck as signoff does (its models
 and the netlists that signoff supplies, the extracted core included) and runs it at the corners of
-the record. The measurements of carrier_on, cp_imbalance, tone and overload sit in their own
+the record. The measurements of carrier_on, cp_imbalance, tone, overload and static_range sit in their own
 ``*_measure.spice`` files and have known-answer cases in ``tests/cases``.
 
 .. list-table::
@@ -281,3 +311,9 @@ the record. The measurements of carrier_on, cp_imbalance, tone and overload sit 
        output held during the overload, and the time from its release until the output last
        leaves 5 mV of its rest level.
      - held_v, rest_v, recovery_us
+   * - static_range
+     - The channel at ss_cold and 1.62 V, Cp = 3 pF, acq = 0. After ready dC ramps at 45 fF/ms to
+       +45 fF, down to -45 fF and back to zero. dC where the output crosses each swing limit
+       (200 mV inside the rail), averaged over the crossing out and the crossing back so that the
+       low-pass lag cancels, less 20 fF of full scale.
+     - static_upper_ff, static_lower_ff

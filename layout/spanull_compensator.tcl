@@ -70,14 +70,21 @@ proc place {name x y} {
     getcell $name child 0 0
 }
 
-# connect terminals {net x y along} to the rail at rail_y, or to the band's tracks beyond it
+# Connect terminals {net x y along} to the rail at rail_y, or to the band's tracks beyond it. A
+# vss track is a shield that runs as far as every other track of its band.
 proc band {direction rail_y rail tracks terminals} {
     global track_pitch wires
     set sign [expr {$direction eq "down" ? -1 : 1}]
     set index 0
+    set shields {}
     foreach net $tracks {
-        set track_y($net) [expr {$rail_y + $sign * (1.0 + $index * $track_pitch)}]
+        set y [expr {$rail_y + $sign * (1.0 + $index * $track_pitch)}]
         incr index
+        if {$net eq "vss"} {
+            lappend shields $y
+        } else {
+            set track_y($net) $y
+        }
     }
     foreach terminal $terminals {
         lassign $terminal net x y along
@@ -94,12 +101,18 @@ proc band {direction rail_y rail tracks terminals} {
         via2 $x $track_y($net)
         lappend reach($net) $x
     }
-    foreach net $tracks {
+    set nets [array names track_y]
+    set ends {}
+    foreach net $nets {
         if {![info exists reach($net)]} {
             error "track $net has no terminal"
         }
         lappend wires [list track $net $track_y($net) [tcl::mathfunc::min {*}$reach($net)] \
             [tcl::mathfunc::max {*}$reach($net)]]
+        lappend ends {*}$reach($net)
+    }
+    foreach y $shields {
+        lappend wires [list track vss $y [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends] $nets]
     }
     return [expr {$rail_y + $sign * (1.0 + ([llength $tracks] - 1) * $track_pitch + 0.6)}]
 }
@@ -155,12 +168,18 @@ proc row {direction rail_y rail tracks devices} {
     return [expr {$direction eq "down" ? $far : $edge}]
 }
 
+proc depth {tracks} {
+    global track_pitch
+    return [expr {([llength $tracks] - 1) * $track_pitch}]
+}
+
 set wires {}
 set row_right 0.0
 
 # bias, tails and switches
-set y [expr {5.0 + 11 * $track_pitch + 1.5}]
-set y [row down $y vss {tt1 tt2 tt3 tn tailt enb bn corn fm fs fast tailf} {
+set tracks {tt1 tt2 tt3 tn tailt enb bn vss corn vss fm fs fast tailf}
+set y [expr {5.0 + [depth $tracks] + 1.5}]
+set y [row down $y vss $tracks {
     {nfet_01v8 0.42 10 1 tt1 tn vss}
     {nfet_01v8 0.42 10 1 tt2 tn tt1}
     {nfet_01v8 0.42 10 1 tt3 tn tt2}
@@ -175,9 +194,14 @@ set y [row down $y vss {tt1 tt2 tt3 tn tailt enb bn corn fm fs fast tailf} {
     {nfet_01v8 2 4 1 tailf fast fs}
 }]
 
-# reference pairs, output mirrors, zero switch and inverters
-set y [expr {$y + 1.0 + 18 * $track_pitch + 1.0}]
-set y [row down $y vss {cat cbt tailt refp refn caf cbf tailf ndf nof nsw fast corp ndt zero corn enb bias_en fastb} {
+# inverters, reference pairs, output mirrors and zero switch; the switch ends the row, so no
+# gate contact of a logic net sits beside corn
+set tracks {vss cat cbt vss caf cbf vss refp refn vss tailt tailf ndf nof nsw ndt vss corp vss corn vss
+    fast zero enb bias_en fastb}
+set y [expr {$y + 1.0 + [depth $tracks] + 1.0}]
+set y [row down $y vss $tracks {
+    {nfet_01v8 0.42 0.15 1 enb bias_en vss}
+    {nfet_01v8 0.42 0.15 1 fastb fast vss}
     {nfet_01v8 0.42 4 1 cat refp tailt}
     {nfet_01v8 0.42 4 1 cbt refn tailt}
     {nfet_01v8 1 1 1 caf refp tailf}
@@ -189,14 +213,12 @@ set y [row down $y vss {cat cbt tailt refp refn caf cbf tailf ndf nof nsw fast c
     {nfet_01v8 2 4 1 ndt ndt vss}
     {nfet_01v8 2 4 1 corp ndt vss}
     {nfet_01v8 1 1 1 corp zero corn}
-    {nfet_01v8 0.42 0.15 1 enb bias_en vss}
-    {nfet_01v8 0.42 0.15 1 fastb fast vss}
 }]
 
 # Quads. Each device is split into two halves placed point-symmetric about the centre of its
 # own array, with shorted devices at the row ends. The lower row is contacted below and the
 # upper row above, so the two rows sit guard ring to guard ring.
-set quad_tracks {up un yf xf sa1 sa2 sb1 sb2 yt xt cat cbt}
+set quad_tracks {vss up un vss xf yf vss xt yt vss sa1 sb1 vss sa2 sb2 vss cat cbt vss}
 set fast_dummy {nfet_01v8_lvt 5 1 1 vss vss vss}
 set fast_a1 {nfet_01v8_lvt 5 1 1 yf up sa1}
 set fast_a2 {nfet_01v8_lvt 5 1 1 xf un sa2}
@@ -208,7 +230,7 @@ set track_a2 {nfet_01v8 5 1 1 xt un cat}
 set track_b1 {nfet_01v8 5 1 1 xt up cbt}
 set track_b2 {nfet_01v8 5 1 1 yt un cbt}
 
-set y [expr {$y + 1.0 + 11 * $track_pitch + 1.0}]
+set y [expr {$y + 1.0 + [depth $quad_tracks] + 1.0}]
 set y [row down $y vss $quad_tracks [list \
     $fast_dummy $fast_a1 $fast_b1 $fast_b2 $fast_a2 $fast_dummy \
     $track_dummy $track_a1 $track_b1 $track_b2 $track_a2 $track_dummy]]
@@ -219,9 +241,10 @@ set y [row up $y vss $quad_tracks [list \
     $track_dummy $track_a2 $track_b2 $track_b1 $track_a1 $track_dummy]]
 
 # pmos bias and series track source
-set y [expr {$y + 1.0 + 11 * $track_pitch + 1.0}]
+set tracks {tp1 tp2 tp3 tn ib_comp bias_en bn enb fastb fast vss corn vss cr}
+set y [expr {$y + 1.0 + [depth $tracks] + 1.0}]
 set pmos_bottom [expr {$y - $ring_inset}]
-set y [row down $y vdd {tp1 tp2 tp3 tn ib_comp bias_en bn enb fastb fast corn cr} {
+set y [row down $y vdd $tracks {
     {pfet_01v8 0.42 15 1 tp1 ib_comp vdd}
     {pfet_01v8 0.42 15 1 tp2 ib_comp tp1}
     {pfet_01v8 0.42 15 1 tp3 ib_comp tp2}
@@ -235,8 +258,9 @@ set y [row down $y vdd {tp1 tp2 tp3 tn ib_comp bias_en bn enb fastb fast corn cr
 }]
 
 # pmos loads and output switches
-set y [expr {$y + 1.0 + 9 * $track_pitch + 1.0}]
-set pmos_top [row down $y vdd {xf pof yf ndf psw fastb corp xt yt ndt} {
+set tracks {vss xf yf vss pof ndf ndt vss xt yt vss psw fastb vss corp vss}
+set y [expr {$y + 1.0 + [depth $tracks] + 1.0}]
+set pmos_top [row down $y vdd $tracks {
     {pfet_01v8_lvt 8 8 1 xf xf vdd}
     {pfet_01v8_lvt 8 8 1 pof xf vdd}
     {pfet_01v8_lvt 8 8 1 yf yf vdd}
@@ -250,12 +274,19 @@ set pmos_top [row down $y vdd {xf pof yf ndf psw fastb corp xt yt ndt} {
 }]
 rect nwell 0 $pmos_bottom $row_right $pmos_top
 
-# spines, one vertical metal2 line for each net that leaves its band
-set spines {vss vdd bias_en enb fast fastb zero ib_comp bn tn tailf tailt refp refn caf cbf cat cbt
-    sa1 sa2 sb1 sb2 up un xf yf xt yt ndf ndt cr corn corp}
+# spines, one vertical metal2 line for each net that leaves its band, with a grounded shield
+# between the pairs
+set spines {vss vdd bias_en enb fast fastb zero ib_comp bn tn tailf tailt shield refp refn shield
+    caf cbf shield cat cbt shield sa1 sb1 shield sa2 sb2 shield up un shield xf yf shield xt yt shield
+    ndf ndt cr shield corn shield corp}
 set x [expr {$row_right + 2.0}]
+set shields {}
 foreach net $spines {
-    set spine($net) $x
+    if {$net eq "shield"} {
+        lappend shields $x
+    } else {
+        set spine($net) $x
+    }
     set x [expr {$x + $spine_pitch}]
 }
 set spine_right [expr {$x + 1.5}]
@@ -301,25 +332,29 @@ band down $bottom_rail vss {caf cbf vdd cr} $bottom_ends
 rect m1 $spine(vss) [expr {$bottom_rail - 0.115}] $resistors_right [expr {$bottom_rail + 0.115}]
 via1 $spine(vss) $bottom_rail
 
-# Integrating capacitor of 55 plates, with the corn decoupling plate at the top of the first
-# column. Top plates run up to a vdd bar, bottom plates down to a corp bar. Each plate's
-# metal3 spans 15.93 by 15.2 um about its origin, its top plate is centred 0.73 um left of the
-# origin and its bottom contact 15.67 um right of it.
+# corn decoupling in the first column, then the integrating capacitor of 56 plates. Bottom plates
+# run up to a vdd bar, so substrate noise lands on vdd, and top plates down to a corp bar or, in
+# the first column, up to the corn bar. Each plate's metal3 spans 15.93 by 15.2 um about its origin, its top plate is
+# centred 0.73 um left of the origin and its bottom contact 15.67 um right of it.
 set plate [generated compensator_cap_mim_m3_1_w30_l30 sky130_fd_pr__cap_mim_m3_1 {w 30 l 30}]
 
 # unrelated metal3 keeps 15 um from every plate, well beyond the 1.34 um rule
 set mim_left [expr {$resistors_right + 15.0}]
 set top_row_y [expr {15.2 + 6 * 31.6}]
 set vdd_bar [expr {$top_row_y + 18.0}]
-for {set column 0} {$column < 8} {incr column} {
+for {set column 0} {$column < 9} {incr column} {
     set plate_x [on_grid [expr {$mim_left + 15.93 + $column * 33.06}]]
     for {set plate_row 0} {$plate_row < 7} {incr plate_row} {
         place $plate $plate_x [expr {15.2 + $plate_row * 31.6}]
     }
     set top_plate_x [expr {$plate_x - 0.73}]
-    rect m4 [expr {$top_plate_x - 1.0}] 15.2 [expr {$top_plate_x + 1.0}] $vdd_bar
-    set corp_top [expr {$column == 0 ? $top_row_y - 31.6 : $top_row_y}]
-    rect m4 [expr {$plate_x + 15.43}] -2.0 [expr {$plate_x + 15.91}] [expr {$corp_top + 15.14}]
+    if {$column == 0} {
+        rect m4 [expr {$top_plate_x - 1.0}] 15.2 [expr {$top_plate_x + 1.0}] [expr {$top_row_y + 13.0}]
+        set corn_plate_x $top_plate_x
+    } else {
+        rect m4 [expr {$top_plate_x - 1.0}] -2.0 [expr {$top_plate_x + 1.0}] $top_row_y
+    }
+    rect m4 [expr {$plate_x + 15.43}] 0.06 [expr {$plate_x + 15.91}] $vdd_bar
 }
 set mim_right [expr {$plate_x + 15.93}]
 
@@ -331,13 +366,20 @@ rect m4 [expr {$spine(corp) - 0.2}] -4.0 $mim_right -2.0
 via3 [expr {$spine(corp) + 0.8}] -3.0
 via2 $spine(corp) -3.0
 rect m3 [expr {$spine(corp) - 0.19}] -3.17 [expr {$spine(corp) + 0.99}] -2.83
-set corn_y [expr {$top_row_y + 14.2}]
-rect m3 [expr {$spine(corn) - 0.19}] [expr {$corn_y - 1.0}] [expr {$mim_left + 0.1}] [expr {$corn_y + 1.0}]
+set corn_y [expr {$top_row_y + 12.0}]
+rect m4 [expr {$mim_left - 3.2}] [expr {$corn_y - 1.0}] $corn_plate_x [expr {$corn_y + 1.0}]
+via3 [expr {$mim_left - 3.0}] $corn_y
+rect m3 [expr {$spine(corn) - 0.19}] [expr {$corn_y - 0.19}] [expr {$mim_left - 2.81}] [expr {$corn_y + 0.19}]
 via2 $spine(corn) $corn_y
 
 # tracks and rails out to the spines
 foreach wire $wires {
-    lassign $wire kind net y x0 x1
+    lassign $wire kind net y x0 x1 covered
+    foreach other $covered {
+        if {[info exists spine($other)]} {
+            set x1 [expr {max($x1, $spine($other))}]
+        }
+    }
     if {$kind eq "rail"} {
         rect m1 $x0 [expr {$y - 0.115}] $spine($net) [expr {$y + 0.115}]
         via1 $spine($net) $y
@@ -356,9 +398,25 @@ lappend reach(vss) $bottom_rail
 lappend reach(vdd) [expr {$vdd_bar - 1.0}]
 lappend reach(corp) -3.0
 lappend reach(corn) $corn_y
-foreach net $spines {
+set low {}
+set high {}
+foreach net [array names spine] {
     rect m2 [expr {$spine($net) - 0.15}] [expr {[tcl::mathfunc::min {*}$reach($net)] - 0.3}] \
         [expr {$spine($net) + 0.15}] [expr {[tcl::mathfunc::max {*}$reach($net)] + 0.3}]
+    lappend low [tcl::mathfunc::min {*}$reach($net)]
+    lappend high [tcl::mathfunc::max {*}$reach($net)]
+}
+foreach x $shields {
+    rect m2 [expr {$x - 0.15}] [expr {[tcl::mathfunc::min {*}$low] - 0.3}] \
+        [expr {$x + 0.15}] [expr {[tcl::mathfunc::max {*}$high] + 0.3}]
+    via1 $x $bottom_rail
+}
+
+# inner nets named on their spines, for the extracted netlist
+foreach net {enb fastb bn tn tailf tailt caf cbf cat cbt sa1 sa2 sb1 sb2 xf yf xt yt ndf ndt cr} {
+    set y [tcl::mathfunc::min {*}$reach($net)]
+    box [um [expr {$spine($net) - 0.15}]] [um $y] [um [expr {$spine($net) + 0.15}]] [um $y]
+    label $net n metal2
 }
 
 # ports in the schematic's order, labelled on their spines

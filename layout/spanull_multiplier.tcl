@@ -110,14 +110,21 @@ proc row {dir yrail devices} {
     return [list [expr {$yrail + $sign * $height}] $x $terminals]
 }
 
-# terminals {net x y along} drop on metal2 to the rail or to their tracks beyond it
+# terminals {net x y along} drop on metal2 to the rail or to their tracks beyond it; a vss track
+# is a shield that runs as far as every other track of its band
 proc band {dir yrail rail tracks terminals} {
     global track_pitch wires
     set sign [expr {$dir eq "down" ? -1 : 1}]
     set index 0
+    set shields {}
     foreach net $tracks {
-        set ytrack($net) [expr {$yrail + $sign * (1.0 + $index * $track_pitch)}]
+        set y [expr {$yrail + $sign * (1.0 + $index * $track_pitch)}]
         incr index
+        if {$net eq "vss"} {
+            lappend shields $y
+        } else {
+            set ytrack($net) $y
+        }
     }
     foreach terminal $terminals {
         lassign $terminal net x y along
@@ -132,9 +139,15 @@ proc band {dir yrail rail tracks terminals} {
         via2 $x $yt
         lappend reach($net) $x
     }
-    foreach net $tracks {
+    set nets [array names ytrack]
+    set ends {}
+    foreach net $nets {
         lappend wires [list $net $ytrack($net) [tcl::mathfunc::min {*}$reach($net)] \
             [tcl::mathfunc::max {*}$reach($net)]]
+        lappend ends {*}$reach($net)
+    }
+    foreach y $shields {
+        lappend wires [list vss $y [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends] $nets]
     }
     return [array get ytrack]
 }
@@ -143,11 +156,11 @@ set wires {}
 set rails {}
 
 # resistor rail and its band at the bottom, under every transistor track
-set resistor_tracks {outn outp un up vl cp cn load_a2 load_b2}
+set resistor_tracks {vss outp outn vss up un vss cp cn vss load_a2 load_b2 vss vl}
 set resistor_rail [expr {1.0 + [llength $resistor_tracks] * $track_pitch + 0.3}]
 
 # bias mirrors, tail and sinks
-set bias_tracks {enb bias_en bn tail jp jn}
+set bias_tracks {enb bias_en bn tail vss jp jn vss}
 set rail [expr {$resistor_rail + 1.5 + [depth $bias_tracks]}]
 lassign [row down $rail {
     {nfet_01v8 0.42 0.15 1 enb bias_en vss}
@@ -161,8 +174,10 @@ band down $rail vss $bias_tracks $terminals
 lappend rails [list vss $rail 0.025]
 set row_right $right
 
-# signal pair and reference quad, two rows of ABBA about a shared guard ring, dummies at the ends
-set core_tracks {tail jp jn sigp sign refp refn up un}
+# Signal pair and reference quad, two rows of ABBA about a shared guard ring, dummies at the ends.
+# Each gate contact leaves beside the source of the unit to its left, so the quad's second row is
+# ordered to give refp and refn as many jp neighbours as jn neighbours.
+set core_tracks {vss refp refn vss sigp sign vss jp jn vss up un vss tail}
 set signal_dummy {nfet_01v8_lvt 10 1 1 vss vss vss}
 set signal_p {nfet_01v8_lvt 10 1 1 jp sigp tail}
 set signal_n {nfet_01v8_lvt 10 1 1 jn sign tail}
@@ -186,7 +201,7 @@ set rail [expr {2 * $far - $rail}]
 lassign [row up $rail [list $signal_dummy \
     $signal_n $signal_p $signal_p $signal_n $signal_n $signal_p $signal_p $signal_n \
     $signal_dummy $quad_dummy \
-    $quad_4 $quad_3 $quad_2 $quad_1 $quad_1 $quad_2 $quad_3 $quad_4 \
+    $quad_3 $quad_1 $quad_4 $quad_2 $quad_2 $quad_4 $quad_1 $quad_3 \
     $quad_dummy]] far right terminals
 band up $rail vss $core_tracks $terminals
 lappend rails [list vss $rail 0.025]
@@ -195,7 +210,7 @@ lappend rails [list vss $rail 0.025]
 set correction_dummy {pfet_01v8_lvt 5 0.5 1 vdd vdd vdd}
 set correction_p {pfet_01v8_lvt 5 0.5 1 jp corp cp}
 set correction_n {pfet_01v8_lvt 5 0.5 1 jn corn cn}
-set pmos_tracks {enb bias_en ib_mult bn cp cn jp jn corp corn vl}
+set pmos_tracks {enb bias_en ib_mult bn vl vss cp cn vss jp jn vss corp corn vss}
 set rail [expr {$rail + [depth $core_tracks] + 2.0 + [depth $pmos_tracks]}]
 lassign [row down $rail [list \
     {pfet_01v8 0.42 0.15 1 enb bias_en vdd} \
@@ -212,11 +227,18 @@ lappend rails [list vdd $rail 0.025]
 rect nwell -0.265 [expr {$rail - 0.265}] [expr {$right + 0.265}] [expr {$far + 0.265}]
 set row_right [expr {max($row_right, $right)}]
 
-# spines, one vertical metal2 line for each net that joins bands or is a port
-set spines {vss vdd bias_en enb bn ib_mult tail jp jn sigp sign refp refn corp corn cp cn vl up un outp outn}
+# spines, one vertical metal2 line for each net that joins bands or is a port, with a grounded
+# shield between the pairs
+set spines {vss vdd bias_en enb bn ib_mult vl tail shield jp jn shield sigp sign shield refp refn
+    shield corp corn shield cp cn shield up un shield outp outn shield}
 set x [expr {$row_right + 2.0}]
+set shields {}
 foreach net $spines {
-    set spine($net) $x
+    if {$net eq "shield"} {
+        lappend shields $x
+    } else {
+        set spine($net) $x
+    }
     set x [expr {$x + $spine_pitch}]
 }
 
@@ -275,26 +297,34 @@ set resistor_right [expr {$resistor_x - 2.0}]
 array set resistor_track [band down $resistor_rail vss $resistor_tracks $bottom_ends]
 lappend rails [list vss $resistor_rail $resistor_right]
 
-# low-pass capacitor, 72 unit plates; top plates (outp) join above the array, bottom plates (outn) below
+# Low-pass capacitor, 72 unit plates in eight columns of nine. Columns alternate ABBAABBA: an A
+# column has its top plates on outp and its bottom plates on outn, a B column the reverse, so each
+# output carries 36 bottom plates. outp joins at a bar above the array and outn at a bar below.
 set plate multiplier_cap_mim_m3_1_w30_l30
 cell $plate cap_mim_m3_1 {w 30 l 30}
 set outp_x [expr {$resistor_right + 4.0}]
 set outn_x [expr {$outp_x + 3.0}]
-set columns 9
-set rows 8
+set rows 9
 set bottom_bar [expr {$resistor_rail + 2.0}]
 set first_row [expr {$bottom_bar + 2.0 + 4.0 + 15.2}]
 set last_row [expr {$first_row + ($rows - 1) * 31.6}]
 set top_bar [expr {$last_row + 17.2}]
-for {set column 0} {$column < $columns} {incr column} {
+set column 0
+foreach side {A B B A A B B A} {
     set px [grid [expr {$outn_x + 4.0 + 15.93 + $column * 33.06}]]
     for {set r 0} {$r < $rows} {incr r} {
         place $plate $px [expr {$first_row + $r * 31.6}]
     }
-    rect m4 [expr {$px - 1.73}] $first_row [expr {$px + 0.27}] [expr {$top_bar + 2.0}]
-    rect m4 [expr {$px + 15.43}] $bottom_bar [expr {$px + 15.91}] [expr {$last_row + 15.14}]
+    if {$side eq "A"} {
+        rect m4 [expr {$px - 1.73}] $first_row [expr {$px + 0.27}] [expr {$top_bar + 2.0}]
+        rect m4 [expr {$px + 15.43}] $bottom_bar [expr {$px + 15.91}] [expr {$last_row + 15.14}]
+    } else {
+        rect m4 [expr {$px - 1.73}] $bottom_bar [expr {$px + 0.27}] $last_row
+        rect m4 [expr {$px + 15.43}] [expr {$first_row - 15.14}] [expr {$px + 15.91}] [expr {$top_bar + 2.0}]
+    }
+    incr column
 }
-rect m4 [expr {$outp_x - 1.0}] $top_bar [expr {$px + 0.27}] [expr {$top_bar + 2.0}]
+rect m4 [expr {$outp_x - 1.0}] $top_bar [expr {$px + 15.91}] [expr {$top_bar + 2.0}]
 rect m4 [expr {$outn_x - 1.0}] $bottom_bar [expr {$px + 15.91}] [expr {$bottom_bar + 2.0}]
 rect m4 [expr {$outp_x - 1.0}] [expr {$resistor_track(outp) - 0.2}] [expr {$outp_x + 1.0}] $top_bar
 rect m4 [expr {$outn_x - 1.0}] [expr {$resistor_track(outn) - 0.2}] [expr {$outn_x + 1.0}] $bottom_bar
@@ -305,7 +335,12 @@ lappend wires [list outn $resistor_track(outn) $outn_x $outn_x]
 
 # tracks and rails out to the spines
 foreach wire $wires {
-    lassign $wire net y x0 x1
+    lassign $wire net y x0 x1 covered
+    foreach other $covered {
+        if {[info exists spine($other)]} {
+            set x1 [expr {max($x1, $spine($other))}]
+        }
+    }
     if {[info exists spine($net)]} {
         set x0 [expr {min($x0, $spine($net))}]
         set x1 [expr {max($x1, $spine($net))}]
@@ -320,10 +355,31 @@ foreach entry $rails {
     via1 $spine($net) $y x
     lappend reach($net) $y
 }
-foreach net $spines {
+set low {}
+set high {}
+foreach net [array names spine] {
     set ys $reach($net)
     rect m2 [expr {$spine($net) - 0.15}] [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] \
         [expr {$spine($net) + 0.15}] [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
+    lappend low [tcl::mathfunc::min {*}$ys]
+    lappend high [tcl::mathfunc::max {*}$ys]
+}
+foreach x $shields {
+    rect m2 [expr {$x - 0.15}] [expr {[tcl::mathfunc::min {*}$low] - 0.3}] \
+        [expr {$x + 0.15}] [expr {[tcl::mathfunc::max {*}$high] + 0.3}]
+    via1 $x $resistor_rail x
+}
+
+# inner nets named on one of their tracks, for the extracted netlist
+set named {}
+foreach wire $wires {
+    lassign $wire net y x0
+    if {$net in {enb bn tail jp jn cp cn vl arm_a arm_b load_a1 load_b1 load_a2 load_b2 load_a3 load_b3}
+            && $net ni $named} {
+        box [grid $x0]um [grid $y]um [grid $x0]um [grid $y]um
+        label $net n metal3
+        lappend named $net
+    }
 }
 
 # ports in the schematic's order, labelled on their spines

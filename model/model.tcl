@@ -5,11 +5,12 @@ namespace eval model {
 
     # the model's own parameter defaults, as in spanull_channel_model
     variable defaults {
-        vdd 1.8 fe_gain 1.54e-3 fe_hp_hz 0.2 mult_a 0.6 mult_vs 0.07 lp_hz 2400.0 kc 0.1
-        comp_fast 5.0e4 comp_track 5.0 comp_range 0.25 corr_limit 0.6 buf_gain 2.1
-        buf_low 0.02 buf_high 1.78 dt_ns 250.0
+        vdd 1.8 fe_gain 1.54e-3 fe_hp_hz 0.2 mult_a 0.6 mult_vs 0.07 mult_chop 0.7 lp_hz 2400.0 kc 0.1
+        comp_fast 5.0e4 comp_track 5.0 comp_range 0.25 corr_limit 0.6 comp_share 0.89 corn_tau 9.0e-6
+        off_start 0.0 off_level 0.0 off_tau 8.0e-5 loop_sign -1.0
+        buf_gain 2.1 buf_low 0.02 buf_high 1.78 dt_ns 250.0
     }
-    variable stimulus {freq_hz 100.0 amp_ff 20.0 offset_v 0.0 acq 0 allow_clip 0}
+    variable stimulus {freq_hz 100.0 amp_ff 20.0 offset_v 0.0 acq 0 peak_us 0.0 allow_clip 0}
 
     variable figures {
         freq_hz amp_ff ready_us window_start_us window_periods window_samples amplitude_v signed_v
@@ -18,12 +19,12 @@ namespace eval model {
 
     # Each band edge is searched on log frequency from 100 Hz to the far end of its bracket, in
     # 7 steps that leave a last interval about 1.04 times wide for the interpolation. The upper
-    # edge is set by the low-pass corner (1.45 to 3 kHz), well inside 20 kHz. The model has
-    # nothing below 1 Hz that acts on dC (the loop nulls offsets at the signal input, and the
-    # front end's high-pass acts on the carrier), and a run lasts at least one signal period,
-    # so a lower end further down would cost minutes and decide nothing more.
+    # edge is set by the low-pass corner (1.45 to 3 kHz), well inside 20 kHz. A run lasts at
+    # least one signal period, so the run at the lower end simulates 100 s of the channel, which
+    # at a 500 ns step takes about 3 minutes in the Verilator build and an hour and a half in Icarus,
+    # and at a 5 us step about 35 s in Verilator.
     variable reference_hz 100.0
-    variable low_end_hz 1.0
+    variable low_end_hz 0.01
     variable high_end_hz 20000.0
     variable edge_steps 7
 }
@@ -138,9 +139,12 @@ proc model::find_edge {gain_command inside outside steps {target 0.7071067811865
     return [edge_between $inside $g_in $outside $g_out $target]
 }
 
-# Icarus
+# Icarus, or Verilator where runs are long
 
-proc model::build {dir {model_source {}}} {
+# Verilator runs the same sources about 35 times faster than Icarus and printed the same figures to
+# the last digit in a hand comparison at 1, 10 and 100 Hz; the delays are real numbers set at run
+# time, which it can only warn about (ZERODLY).
+proc model::build {dir {model_source {}} {engine icarus}} {
     variable root
     if {$model_source eq ""} {
         set model_source [file join $root model spanull_channel_model.sv]
@@ -153,9 +157,24 @@ proc model::build {dir {model_source {}}} {
         if {![file exists $source]} { error "model build: missing $source" }
     }
     file mkdir $dir
-    set image [file join $dir spanull_model_tb.vvp]
-    file delete $image
-    if {[catch {exec iverilog -g2012 -o $image {*}$sources 2>@1} output]} {
+    set vvp [file join $dir spanull_model_tb.vvp]
+    set binary [file join $dir spanull_model_tb]
+    file delete $vvp $binary
+    switch -- $engine {
+        icarus {
+            set image $vvp
+            set command [list iverilog -g2012 -o $image {*}$sources]
+        }
+        verilator {
+            set image $binary
+            set work [file join $dir verilator]
+            file delete -force $work
+            set command [list verilator --binary -j 1 --timing -Wno-ZERODLY --top-module spanull_model_tb \
+                -Mdir $work -o [file normalize $image] {*}$sources]
+        }
+        default { error "model build: unknown engine $engine" }
+    }
+    if {[catch {exec {*}$command 2>@1} output]} {
         error "model build failed: $output"
     }
     if {![file exists $image]} {
@@ -164,20 +183,37 @@ proc model::build {dir {model_source {}}} {
     return $image
 }
 
+# A trace, where given, is a file of every step's time, output and signal input.
 proc model::run {dir params args} {
-    set image [file join $dir spanull_model_tb.vvp]
-    if {![file exists $image]} {
-        error "model run: no $image, build it first"
+    set trace {}
+    if {[llength $args] % 2 && [string match +trace=* [lindex $args end]]} {
+        set trace [lindex $args end]
+        set args [lrange $args 0 end-1]
+    }
+    set vvp [file join $dir spanull_model_tb.vvp]
+    set binary [file join $dir spanull_model_tb]
+    if {[file exists $binary]} {
+        set command [list $binary +verilator+quiet]
+    } elseif {[file exists $vvp]} {
+        set command [list vvp -n $vvp]
+    } else {
+        error "model run: no model image in $dir, build it first"
     }
     set settings [settings $params {*}$args]
-    if {[catch {exec vvp -n $image {*}[plusargs $settings] 2>@1} output options]} {
+    if {[catch {exec {*}$command {*}[plusargs $settings] {*}$trace 2>@1} output options]} {
         set reason [lindex [dict get $options -errorcode] 0]
         if {[regexp -line {model error:.*$} $output message]} {
             error $message
         }
         error "model run failed ($reason): [string range $output 0 2000]"
     }
+    # Verilator's own line at $finish
+    regsub -all -line {^- \S+:[0-9]+: Verilog \$finish$} $output {} output
     return [parse $output]
+}
+
+proc model::trace {dir params path args} {
+    return [run $dir $params {*}$args +trace=$path]
 }
 
 proc model::gain {dir params freq_hz {amp_ff 20.0}} {
@@ -187,18 +223,6 @@ proc model::gain {dir params freq_hz {amp_ff 20.0}} {
 proc model::relative_gain {dir params reference_hz reference freq_hz} {
     if {$freq_hz == $reference_hz} { return 1.0 }
     return [expr {[gain $dir $params $freq_hz] / $reference}]
-}
-
-proc model::band_edges {dir params} {
-    variable reference_hz
-    variable low_end_hz
-    variable high_end_hz
-    variable edge_steps
-    set reference [gain $dir $params $reference_hz]
-    set command [list [namespace current]::relative_gain $dir $params $reference_hz $reference]
-    set low [find_edge $command $reference_hz $low_end_hz $edge_steps]
-    set high [find_edge $command $reference_hz $high_end_hz $edge_steps]
-    return [list $low $high]
 }
 
 # Full-scale record at 100 Hz. Each point is the fundamental's amplitude, negative where the

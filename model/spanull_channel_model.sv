@@ -6,12 +6,19 @@ module spanull_channel_model #(
   parameter real fe_hp_hz   = 0.2,     // front end's DC high-pass from the pseudo-resistors, Hz
   parameter real mult_a     = 0.6,     // multiplier: up - un = mult_a * tanh(vin / mult_vs) * sign(reference), V
   parameter real mult_vs    = 0.07,    // multiplier curvature scale at the signal input, V
+  parameter real mult_chop  = 0.7,     // share of the conversion that reaches up - un at the carrier
   parameter real lp_hz      = 2400.0,  // low-pass corner, Hz
   parameter real kc         = 0.1,     // correction at the signal input per volt of corp - corn, V/V
   parameter real comp_fast  = 5.0e4,   // d(corp - corn)/dt per volt of demodulated up - un, fast mode, 1/s
   parameter real comp_track = 5.0,     // the same in track mode, 1/s
   parameter real comp_range = 0.25,    // compensator input: rate * comp_range * tanh(x / comp_range)
   parameter real corr_limit = 0.6,     // |corp - corn| limit, V
+  parameter real comp_share = 0.89,    // integrator capacitance over that of corp and corn together
+  parameter real corn_tau   = 9.0e-6,  // corn's return to its rest once zero falls, s
+  parameter real off_start  = 0.0,     // correction that corp's level would leave, as zero rises in power-down, V
+  parameter real off_level  = 0.0,     // the same, approached in power-down with zero high, V
+  parameter real off_tau    = 8.0e-5,  // time constant of that approach, s
+  parameter real loop_sign  = -1.0,    // sign of the loop around the signal input, -1 where the correction opposes the imbalance
   parameter real buf_gain   = 2.1,     // buffer gain from the low-pass output (differential) to out
   parameter real buf_low    = 0.02,    // buffer output limits, V
   parameter real buf_high   = 1.78,
@@ -37,12 +44,19 @@ module spanull_channel_model #(
   real fe_hp_hz_now   = fe_hp_hz;
   real mult_a_now     = mult_a;
   real mult_vs_now    = mult_vs;
+  real mult_chop_now  = mult_chop;
   real lp_hz_now      = lp_hz;
   real kc_now         = kc;
   real comp_fast_now  = comp_fast;
   real comp_track_now = comp_track;
   real comp_range_now = comp_range;
   real corr_limit_now = corr_limit;
+  real comp_share_now = comp_share;
+  real corn_tau_now   = corn_tau;
+  real off_start_now  = off_start;
+  real off_level_now  = off_level;
+  real off_tau_now    = off_tau;
+  real loop_sign_now  = loop_sign;
   real buf_gain_now   = buf_gain;
   real buf_low_now    = buf_low;
   real buf_high_now   = buf_high;
@@ -57,11 +71,14 @@ module spanull_channel_model #(
   real v_fe      = 0.0;
   real vin       = 0.0;
   real u         = 0.0;
+  real up_un     = 0.0;
+  real drive     = 0.0;
+  real shared    = 0.0;
   real lowpass   = 0.0;
   real last_rise = 0.0;
 
   // step constants, set once the run-time settings are final
-  real dt, omega, carrier_mean, hp_gain, lp_step;
+  real dt, omega, carrier_mean, hp_gain, lp_step, corn_step, share_leak, off_step;
 
   initial begin
     out_v  = vdd / 2.0;
@@ -83,6 +100,10 @@ module spanull_channel_model #(
     carrier_mean = $sin(omega * dt / 2.0) / (omega * dt / 2.0);
     hp_gain      = 1.0 / (1.0 + 2.0 * PI * fe_hp_hz_now * dt);
     lp_step      = 1.0 - $exp(-2.0 * PI * lp_hz_now * dt);
+    corn_step    = 1.0 - $exp(-dt / corn_tau_now);
+    share_leak   = (1.0 - comp_share_now) * dt / corn_tau_now;
+    off_step     = 1.0 - $exp(-dt / off_tau_now);
+    shared       = off_start_now;
 
     // The blocks are written out in one loop, because a function call or a named block for each
     // nearly doubles the run time in Icarus.
@@ -103,12 +124,30 @@ module spanull_channel_model #(
       // low-pass
       lowpass = lowpass + (u - lowpass) * lp_step;
 
+      // up - un
+      // up and un sit between the loads and the low-pass arms, so a square at the carrier keeps
+      // only mult_chop of the conversion there while the baseband keeps all of it.
+      up_un = mult_chop_now * u + (1.0 - mult_chop_now) * lowpass;
+
       // compensator
-      if (zero !== 1'b0)
+      // corr_v counts positive where it lowers vin, so the measured loop sign sets which way the
+      // integrator runs and a loop measured positive drives the imbalance up.
+      // While zero is high corp and corn move together. In power-down they drift toward
+      // off_level, and with the bias on the integrator moves both while corn's generator bleeds
+      // the move away. Once zero falls corn returns to its rest and corp keeps the move, which
+      // adds to the correction.
+      drive = -loop_sign_now * dt * (fast === 1'b1 ? comp_fast_now : comp_track_now)
+              * comp_range_now * $tanh(up_un * reference / comp_range_now);
+      if (zero !== 1'b0) begin
         corr_v = 0.0;
+        if (bias_en === 1'b1)
+          shared = shared + comp_share_now * drive - share_leak * shared;
+        else
+          shared = shared + (off_level_now - shared) * off_step;
+      end
       else begin
-        corr_v = corr_v + dt * (fast === 1'b1 ? comp_fast_now : comp_track_now)
-                        * comp_range_now * $tanh(u * reference / comp_range_now);
+        corr_v = corr_v + drive + shared * corn_step;
+        shared = shared * (1.0 - corn_step);
         if (corr_v > corr_limit_now) corr_v = corr_limit_now;
         if (corr_v < -corr_limit_now) corr_v = -corr_limit_now;
       end

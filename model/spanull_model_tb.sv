@@ -17,7 +17,7 @@ module spanull_model_tb;
   real        out_v, corr_v;
 
   spanull_sequencer sequencer (
-    .refclk, .en, .acq, .bias_en, .zero, .reset, .fast, .park, .ready
+    .refclk, .en, .ref_lost(1'b0), .acq, .bias_en, .zero, .reset, .fast, .park, .ready
   );
 
   spanull_channel_model channel (
@@ -32,16 +32,21 @@ module spanull_model_tb;
     real value;
     if (!$value$plusargs({name, "=%s"}, text))
       $fatal(1, "model error: plusarg +%s=<number> missing", name);
-    if ($sscanf(text, "%g%s", value, rest) != 1)
+    // a second field means text after the number; Icarus returns 1 there at the end, Verilator -1
+    if ($sscanf(text, "%g", value) != 1 || $sscanf(text, "%g%s", value, rest) == 2)
       $fatal(1, "model error: plusarg +%s=%s is not a number", name, text);
     return value;
   endfunction
 
-  real freq_hz, amp_ff, dt_ns, vdd, acq_code;
+  real freq_hz, amp_ff, dt_ns, vdd, acq_code, peak_ns;
   real enable_time, ready_time, t_start, t_window, window_s;
+  real bias_on_time = -1.0;
+  real carrier_time = -1.0;
   int  periods, steps;
+  int  trace = 0;
   bit  allow_clip;
   bit  configured = 1'b0;
+  string trace_path;
 
   // least-squares sums for sine, cosine and a constant
   real s_ss, s_cc, s_sc, s_s, s_c, s_n, s_ys, s_yc, s_y, s_vin, s_corr;
@@ -54,12 +59,19 @@ module spanull_model_tb;
     channel.fe_hp_hz_now   = required("fe_hp_hz");
     channel.mult_a_now     = required("mult_a");
     channel.mult_vs_now    = required("mult_vs");
+    channel.mult_chop_now  = required("mult_chop");
     channel.lp_hz_now      = required("lp_hz");
     channel.kc_now         = required("kc");
     channel.comp_fast_now  = required("comp_fast");
     channel.comp_track_now = required("comp_track");
     channel.comp_range_now = required("comp_range");
     channel.corr_limit_now = required("corr_limit");
+    channel.comp_share_now = required("comp_share");
+    channel.corn_tau_now   = required("corn_tau");
+    channel.off_start_now  = required("off_start");
+    channel.off_level_now  = required("off_level");
+    channel.off_tau_now    = required("off_tau");
+    channel.loop_sign_now  = required("loop_sign");
     channel.buf_gain_now   = required("buf_gain");
     channel.buf_low_now    = required("buf_low");
     channel.buf_high_now   = required("buf_high");
@@ -68,18 +80,37 @@ module spanull_model_tb;
     amp_ff     = required("amp_ff");
     offset_v   = required("offset_v");
     acq_code   = required("acq");
+    peak_ns    = required("peak_us") * 1.0e3;
     allow_clip = $test$plusargs("allow_clip");
     vdd        = channel.vdd_now;
     dt_ns      = channel.dt_ns_now;
 
     if (freq_hz <= 0.0 || dt_ns <= 0.0 || channel.lp_hz_now <= 0.0 || channel.mult_vs_now <= 0.0)
       $fatal(1, "model error: freq_hz, dt_ns, lp_hz and mult_vs must be positive");
+    if (channel.corn_tau_now <= 0.0 || channel.off_tau_now <= 0.0 || channel.mult_chop_now <= 0.0
+        || channel.mult_chop_now > 1.0 || channel.comp_share_now <= 0.0 || channel.comp_share_now > 1.0)
+      $fatal(1, "model error: corn_tau and off_tau must be positive, mult_chop and comp_share within 0 to 1");
     if (5000.0 / dt_ns != $floor(5000.0 / dt_ns + 0.5))
       $fatal(1, "model error: dt_ns = %g does not divide the reference half-period", dt_ns);
     if (acq_code < 0.0 || acq_code > 15.0 || acq_code != $floor(acq_code))
       $fatal(1, "model error: acq = %g is not a code from 0 to 15", acq_code);
+    if (channel.loop_sign_now != 1.0 && channel.loop_sign_now != -1.0)
+      $fatal(1, "model error: loop_sign = %g is neither 1 nor -1", channel.loop_sign_now);
+    if (peak_ns < 0.0)
+      $fatal(1, "model error: peak_us = %g is negative", peak_ns / 1.0e3);
+    if ($value$plusargs("trace=%s", trace_path)) begin
+      trace = $fopen(trace_path, "w");
+      if (trace == 0) $fatal(1, "model error: cannot write the trace %s", trace_path);
+    end
     acq = 4'($rtoi(acq_code));
     configured = 1'b1;
+  end
+
+  // A pulse on en sets the sequencer's registers through its asynchronous reset. Icarus starts
+  // them unknown and Verilator at zero, which would release zero, reset and park before enable.
+  initial begin
+    #0.5 en = 1'b1;
+    #0.5 en = 1'b0;
   end
 
   // enable and ready
@@ -103,16 +134,22 @@ module spanull_model_tb;
     disable fork;
     ready_time = $realtime;
     t_start    = ready_time;
-    periods    = $ceil(WINDOW_MIN_S * freq_hz);
+    periods    = $rtoi($ceil(WINDOW_MIN_S * freq_hz));
     if (periods < 1) periods = 1;
     window_s   = periods / freq_hz;
     t_window   = ready_time + SETTLE_TAUS / (2.0 * PI * channel.lp_hz_now) * 1.0e9;
     steps      = $rtoi(window_s * 1.0e9 / dt_ns + 0.5);
   end
 
+  // first rise of bias_en and first fall of park after enable, for the traced measures
+  always @(posedge bias_en) if (bias_on_time < 0.0) bias_on_time = $realtime;
+  always @(negedge park) if (en === 1'b1 && carrier_time < 0.0) carrier_time = $realtime;
+
   // sampling on the step boundaries
   // Each sample is the model's output for the step that just ended, taken at that step's
-  // centre. dc_ff is set for the coming step from the sine at its centre.
+  // centre. dc_ff is set for the coming step from the sine at its centre. With peak_us set, the
+  // stimulus is instead a cosine from time zero with its peak at peak_us, as in the transistor
+  // channel's comparison deck. A trace holds every step from time zero: time in s, out_v, vin.
   initial begin
     real t, phase, sine, cosine, y;
     int  taken;
@@ -124,6 +161,8 @@ module spanull_model_tb;
     #(dt_ns);
 
     forever begin
+      if (trace != 0)
+        $fdisplay(trace, "%.9e %.9e %.9e", ($realtime - dt_ns / 2.0) * 1.0e-9, out_v, channel.vin);
       if (ready_time > 0.0 && $realtime - dt_ns / 2.0 >= t_window) begin
         phase  = 2.0 * PI * freq_hz * ($realtime - dt_ns / 2.0 - t_start) * 1.0e-9;
         sine   = $sin(phase);
@@ -148,7 +187,9 @@ module spanull_model_tb;
         end
       end
 
-      if (ready_time > 0.0)
+      if (peak_ns > 0.0)
+        dc_ff = amp_ff * $cos(2.0 * PI * freq_hz * ($realtime + dt_ns / 2.0 - peak_ns) * 1.0e-9);
+      else if (ready_time > 0.0)
         dc_ff = amp_ff * $sin(2.0 * PI * freq_hz * ($realtime + dt_ns / 2.0 - t_start) * 1.0e-9);
       #(dt_ns);
     end
@@ -186,6 +227,9 @@ module spanull_model_tb;
     $display("corr_v = %.9g", s_corr / s_n);
     $display("out_min_v = %.6f", out_min);
     $display("out_max_v = %.6f", out_max);
+    $display("bias_on_at_us = %.3f", bias_on_time * 1.0e-3);
+    $display("carrier_at_us = %.3f", carrier_time * 1.0e-3);
+    if (trace != 0) $fclose(trace);
     $finish(0);
   endtask
 

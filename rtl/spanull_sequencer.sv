@@ -6,6 +6,7 @@
 module spanull_sequencer (
   input  logic       refclk,
   input  logic       en,
+  input  logic       ref_lost,
   input  logic [3:0] acq,
   output logic       bias_en,
   output logic       zero,
@@ -30,11 +31,15 @@ module spanull_sequencer (
   logic [6:0] periods, periods_next;
   logic [1:0] en_sync;
   logic       run;
+  logic       clear_n;
 
-  // en low clears every flop at once, so the channel powers down even with the
-  // reference stopped; only the release is synchronized to refclk
-  always_ff @(posedge refclk or negedge en) begin
-    if (!en) en_sync <= 2'b00;
+  // en low, or the bias block's watchdog finding the reference stopped, clears every flop at
+  // once, because the reference is the clock that would otherwise do it; only the release is
+  // synchronized to refclk. The watchdog holds its output until bias_en has fallen.
+  assign clear_n = en && !ref_lost;
+
+  always_ff @(posedge refclk or negedge clear_n) begin
+    if (!clear_n) en_sync <= 2'b00;
     else     en_sync <= {en_sync[0], 1'b1};
   end
 
@@ -83,8 +88,8 @@ module spanull_sequencer (
     endcase
   end
 
-  always_ff @(posedge refclk or negedge en) begin
-    if (!en) begin
+  always_ff @(posedge refclk or negedge clear_n) begin
+    if (!clear_n) begin
       state   <= OFF;
       count   <= 7'd0;
       periods <= 7'd16;
@@ -96,8 +101,8 @@ module spanull_sequencer (
   end
 
   // registered outputs, decoded from the next state so they change on the edge itself
-  always_ff @(posedge refclk or negedge en) begin
-    if (!en) begin
+  always_ff @(posedge refclk or negedge clear_n) begin
+    if (!clear_n) begin
       bias_en <= 1'b0;
       zero    <= 1'b1;
       reset   <= 1'b1;

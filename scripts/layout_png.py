@@ -1,4 +1,4 @@
-# Writes doc/spanull_multiplier_layout.png and doc/spanull_compensator_layout.png from the layouts
+# Writes the layout pictures in doc/ (multiplier, compensator and front end) from the layouts
 # that `make layout` built, with the kit's layer colours. Run by `make layout-png` in KLayout.
 import os
 import pya
@@ -7,7 +7,7 @@ root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
 layers = os.path.join(pdk, "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
 
-for cell in ("spanull_multiplier", "spanull_compensator"):
+for cell in ("spanull_multiplier", "spanull_compensator", "spanull_frontend"):
     gds = os.path.join(root, "build", "layout", cell + ".gds")
     if not os.path.exists(gds):
         raise SystemExit("missing " + gds + ": run make layout first")

@@ -28,7 +28,7 @@ proc spit {path text} {
 }
 
 # the model testbench at each corner, which prints the parameters it measured
-set names {vdd mult_a mult_vs dt_ns fe_gain fe_hp_hz lp_hz buf_gain kc comp_fast comp_track buf_low buf_high}
+set names [dict keys $model::defaults]
 foreach corner $corners {
     exec signoff sim signoff/spanull.toml model -j $jobs --corner $corner --out [file join build records model $corner] >@ stdout 2>@ stderr
     set folder [file join $base $corner spec model $corner]
@@ -36,12 +36,18 @@ foreach corner $corners {
     set measured($corner) [parameters::figures [slurp [file join $folder command.log]] {transistor_amplitude_v model_amplitude_v}]
 }
 
+# the gain testbench's measure, on the transistors' and the model's output alike
+proc peak_reading {wave_path carrier_us peak_us} {
+    set wave [parameters::waveform [slurp $wave_path] 1]
+    return [parameters::peak_amplitude $wave [expr {$peak_us * 1e-6}] [expr {$carrier_us * 1e-6}]]
+}
+
 # transistor channel at 10, 30 and 40 fF at tt, with the testbench's header and netlist
 set folder [file join $base tt spec model tt]
 set deck [slurp [file join $folder model_channel.sp]]
 set runs {}
 foreach peak {10 30 40} {
-    set text [string map [list " dcpeak=20" " dcpeak=$peak"] $deck]
+    set text [string map [list " dcpeak=20" " dcpeak=$peak" model_channel_out.txt channel_${peak}_out.txt] $deck]
     if {$text eq $deck} { error "the channel deck has no dcpeak=20" }
     spit [file join $folder channel_$peak.sp] $text
     lappend runs channel_$peak
@@ -50,7 +56,9 @@ set env(SPICE_USERINIT_DIR) [file join $base tt spice]
 exec sh -c "cd '$folder' && printf '%s\\n' $runs | xargs -P 3 -I @ sh -c 'ngspice -b @.sp > @.log 2>&1'"
 set transistor [dict create 20 [dict get $measured(tt) transistor_amplitude_v]]
 foreach peak {10 30 40} {
-    dict set transistor $peak [dict get [parameters::figures [slurp [file join $folder channel_$peak.log]] channel_amplitude_v] channel_amplitude_v]
+    set times [parameters::figures [slurp [file join $folder channel_$peak.log]] {channel_carrier_at_us channel_peak_at_us}]
+    dict set transistor $peak [peak_reading [file join $folder channel_${peak}_out.txt] \
+        [dict get $times channel_carrier_at_us] [dict get $times channel_peak_at_us]]
 }
 
 # the model alone
@@ -78,14 +86,15 @@ foreach corner $corners {
     lappend lines ""
 }
 lappend lines "## Transistor channel at tt against the model" "" \
-    "The transistor figure is the output at the cosine's peak less its rest level, so the model's is its" \
-    "highest output less vdd/2. At 40 fF both sit at the output limit, which the model takes from the" \
-    "transistors, so only 10 to 30 fF compare the compression." "" \
+    "Both figures are the output at the cosine's peak less its rest level, over the same windows. At" \
+    "40 fF both sit at the output limit, which the model takes from the transistors, so only 10 to" \
+    "30 fF compare the compression." "" \
     "| dC (fF) | Transistors (V) | Model (V) | Difference (dB) |" "|---|---|---|---|"
 set dir [file join $base tt model]
 foreach peak {10 20 30 40} {
-    set figures [model::run $dir $settings(tt) freq_hz 100 amp_ff $peak allow_clip 1]
-    set model_value [expr {[dict get $figures out_max_v] - [dict get $settings(tt) vdd] / 2.0}]
+    set trace [file join $dir peak_$peak.txt]
+    set figures [model::trace $dir $settings(tt) $trace freq_hz 100 amp_ff $peak allow_clip 1 peak_us 950]
+    set model_value [peak_reading $trace [dict get $figures carrier_at_us] 950]
     set value [dict get $transistor $peak]
     lappend lines [format "| %d | %.4f | %.4f | %.3f |" $peak $value $model_value [parameters::gain_error_db $model_value $value]]
     lappend linearity_data [format "transistors %g %.5f" $peak $value]

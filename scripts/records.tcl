@@ -9,6 +9,7 @@
 #   fast_leak      the compensator's fast branch leakage in track mode, schematic, each corner
 #   startup_mismatch  the bias block's start-up over 30 mismatch samples at ss_cold and ff_hot
 #   overload       the channel held at five times full scale for 0.2 ms, and its recovery, each corner
+#   static_range   the largest static dC at which full scale still fits the output swing, ss_cold
 #   crossings      the block testbenches, offset and noise (with its static gain) at the corner
 #                  crossings; the gain transient is left out for its hour of CPU a run
 # Each deck is built like signoff's: its models and netlists (signoff's offset deck at tt),
@@ -232,6 +233,21 @@ proc overload {} {
     record overload $lines
 }
 
+# the static sense-capacitor mismatch that full scale still fits beside, at the low supply
+proc static_range {} {
+    global root
+    set folder [deck [file join $root build records static_range ss_cold] "static range at ss_cold" \
+        [corner ss 1.62 0 high high] static_range.sp]
+    run_all [list $folder]
+    set values [figures $folder]
+    if {[dict exists $values error] || ![dict exists $values static_upper_ff] || ![dict exists $values static_lower_ff]} {
+        error "static_range printed no figure"
+    }
+    record static_range [list \
+        "largest static dC with 20 fF of full scale inside the upper swing limit, ss_cold at 1.62 V: [dict get $values static_upper_ff] fF" \
+        "the same inside the lower limit: [dict get $values static_lower_ff] fF"]
+}
+
 # the bias block's start-up over 30 mismatch samples at each extreme corner
 proc startup_mismatch {} {
     global root
@@ -350,8 +366,8 @@ proc crossings {} {
 }
 
 set name [lindex $argv 0]
-if {$name ni {carrier_on cp_imbalance corp_preset tone acquisition fast_leak crossings overload startup_mismatch}} {
-    puts stderr "usage: records.tcl carrier_on|cp_imbalance|corp_preset|tone|acquisition|fast_leak|crossings|overload|startup_mismatch"
+if {$name ni {carrier_on cp_imbalance corp_preset tone acquisition fast_leak crossings overload startup_mismatch static_range}} {
+    puts stderr "usage: records.tcl carrier_on|cp_imbalance|corp_preset|tone|acquisition|fast_leak|crossings|overload|startup_mismatch|static_range"
     exit 2
 }
 $name

@@ -35,7 +35,9 @@ if {[llength $argv]} { set configs $argv }
 
 # rows whose figure comes from the model, the logic or blocks that are only schematics
 set sources [dict create \
-    passband_low model passband_high model model_agreement "model and extracted core" \
+    passband_low model passband_high model model_agreement "model and extracted blocks" \
+    model_acquisition "model and extracted blocks" \
+    ref_loss_ready "bias schematic and RTL" ref_running_ready "bias schematic and RTL" \
     sequencer_bench "RTL in Icarus" sequencer_reset "RTL in Icarus" \
     flow_violations "routed layout" flow_slack "routed layout" \
     swing_top schematic swing_bottom schematic buffer_stability schematic bias_startup schematic]
@@ -76,7 +78,7 @@ foreach config $configs {
             } elseif {"configured" in $kinds} {
                 error "$name: row $row has no source named for a command testbench"
             } elseif {"layout" in $kinds || $drawn} {
-                set netlist "extracted core"
+                set netlist "extracted blocks"
             } else {
                 set netlist "schematic"
             }
@@ -89,7 +91,7 @@ set date [clock format [tcl::mathfunc::max {*}$stamps] -format "%Y-%m-%d %H:%M U
 set commit [string trim [exec git -C $root rev-parse --short HEAD]]
 set dirty [expr {[string trim [exec git -C $root status --porcelain --untracked-files=no -- cells bench layout rtl signoff tests Makefile]] ne "" ? " with uncommitted changes to its sources" : ""}]
 set head [list "From \`make test\` (\`signoff run\` on each configuration) at commit $commit$dirty, finished $date. Verdicts: [join $verdicts {, }]." "" \
-    "\"Extracted core\" marks a figure simulated with the drawn multiplier and compensator extracted from their layout (Magic's extraction with each device's fingers merged); in the channel's testbenches the bias, front end and buffer are hand-written schematics with estimated wire loads, which signoff's own status column calls \"schematic\". \"Model\" marks a figure of the real-number model, whose parameters the same run measured on the transistors. Open items are listed in \`signoff/pending\`."]
+    "\"Extracted blocks\" marks a figure simulated with the drawn front end, multiplier and compensator extracted from their layouts (Magic's extraction with each device's fingers merged); in the channel's testbenches the bias and the buffer are hand-written schematics with estimated wire loads, which signoff's own status column calls \"schematic\". \"Bias schematic and RTL\" marks the watchdog's testbench, the bias block's schematic with the sequencer's RTL co-simulated. \"Model\" marks a figure of the real-number model, whose parameters the same run measured on the transistors. Open items are listed in \`signoff/pending\`."]
 
 set readme [slurp [file join $root README.md]]
 set begin "<!-- results begin -->"

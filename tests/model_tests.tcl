@@ -2,6 +2,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root model model.tcl]
+source [file join $root model parameters.tcl]
 
 set cases [file join $root tests cases]
 set work [file join $root build model_tests]
@@ -281,6 +282,102 @@ if {[catch {model::build [file join $work default]} reason]} {
     rejects "run: output clipped at 200 fF" {model error: output clipped} {
         model::run $dir {} freq_hz 1000 amp_ff 200
     }
+    # Hand calculation at the cosine's peak: the output held at dC = 20 fF, through the buffer and
+    # the low-pass's lag at 100 Hz, and averaged over the 100 us window; the rest level is vdd/2.
+    case "peak: 20 fF cosine at 100 Hz, read as the gain testbench reads it" {
+        set trace [file join $dir peak.txt]
+        set figures [model::trace $dir {} $trace freq_hz 100 amp_ff 20 peak_us 950]
+        set s [model::settings {}]
+        set pi [expr {acos(-1.0)}]
+        set a [expr {[dict get $s fe_gain] * 20.0}]
+        set g 0.0
+        for {set k 0} {$k < 400} {incr k} {
+            set g [expr {$g + tanh($a * sin($pi * ($k + 0.5) / 400) / [dict get $s mult_vs])}]
+        }
+        set g [expr {[dict get $s mult_a] * $g / 400}]
+        set phase [expr {atan(100.0 / [dict get $s lp_hz])}]
+        set window [expr {$pi * 100 * 100e-6}]
+        set expected [expr {[dict get $s buf_gain] * $g * cos($phase) ** 2 * sin($window) / $window}]
+        set amplitude [parameters::peak_amplitude [parameters::waveform [slurp $trace] 1] 950e-6 \
+            [expr {[dict get $figures carrier_at_us] * 1e-6}]]
+        puts "      peak amplitude [format %.6f $amplitude], hand calculation [format %.6f $expected]"
+        near_relative $amplitude $expected 0.005
+    }
+    case "peak: carrier back 200 us and bias on 30 us after time zero at acq 0" {
+        set reason [near [dict get $figures carrier_at_us] 200.0 1e-6]
+        append reason [near [dict get $figures bias_on_at_us] 30.0 1e-6]
+    }
+
+    # Hand calculation of the acquisition, vin = 20 mV - kc corr. The quad chops mult_a tanh(vin /
+    # mult_vs) with the reference (high for the first 5 us), the low-pass follows that from time
+    # zero, and up - un is mult_chop of it plus the rest of the low-pass. Zero is high from time
+    # zero, and until bias_en rises at 30 us the move that corp and corn share drifts from
+    # off_start toward off_level. Fast mode then moves both by comp_share of the integrator's
+    # drive while corn bleeds the move away over corn_tau / (1 - comp_share). Once zero falls two
+    # periods later, corn's return over corn_tau adds the move to the correction. Each reference
+    # period's mean is taken from the same Euler steps. Returns the time to 1 mV from bias_en.
+    proc hand_acquisition {params} {
+        set s [model::settings $params]
+        dict with s {}
+        set pi [expr {acos(-1.0)}]
+        set step 1e-8
+        set corr 0.0
+        set shared $off_start
+        set lowpass 0.0
+        set last 0.0
+        set sum 0.0
+        set rate [expr {$comp_fast * $comp_range}]
+        for {set n 0} {$n < 24000} {incr n} {
+            set t [expr {($n + 0.5) * $step}]
+            set reference [expr {int($t / 5e-6) % 2 ? -1.0 : 1.0}]
+            set vin [expr {0.02 - $kc * $corr}]
+            if {$n >= 3000} {
+                set sum [expr {$sum + $vin}]
+                if {$n % 1000 == 999} {
+                    if {abs($sum / 1000) >= 1e-3} { set last [expr {($n + 1) * $step - 30e-6}] }
+                    set sum 0.0
+                }
+            }
+            set source [expr {$mult_a * tanh($vin / $mult_vs) * $reference}]
+            set lowpass [expr {$lowpass + $step * 2.0 * $pi * $lp_hz * ($source - $lowpass)}]
+            set u [expr {$mult_chop * $source + (1.0 - $mult_chop) * $lowpass}]
+            set drive [expr {$step * $rate * tanh($u * $reference / $comp_range)}]
+            if {$n >= 5000} {
+                set corr [expr {$corr + $drive + $step * $shared / $corn_tau}]
+                set shared [expr {$shared - $step * $shared / $corn_tau}]
+            } elseif {$n >= 3000} {
+                set shared [expr {$shared + $comp_share * $drive - $step * (1.0 - $comp_share) * $shared / $corn_tau}]
+            } else {
+                set shared [expr {$shared + $step * ($off_level - $shared) / $off_tau}]
+            }
+        }
+        return $last
+    }
+    foreach {label params} {
+        "default parameters" {}
+        "corp drifting in power-down" {off_start -0.05 off_level -0.3 off_tau 60e-6}
+    } {
+        case "acquisition: 20 mV at the signal input, $label, read by the settling measure" {
+            set trace [file join $dir acquire.txt]
+            set figures [model::trace $dir $params $trace freq_hz 1000 amp_ff 0 offset_v 0.02 acq 0]
+            set last [hand_acquisition $params]
+            set result [parameters::settle_time [parameters::waveform [slurp $trace] 2] \
+                [expr {[dict get $figures bias_on_at_us] * 1e-6}] 240e-6 10e-6 1.0 1e-3]
+            puts "      settled [expr {[dict get $result time] * 1e6}] us after bias_en, hand calculation [expr {$last * 1e6}] us"
+            near [dict get $result time] $last 1e-9
+        }
+    }
+    case "acquisition: a loop measured positive never settles" {
+        set trace [file join $dir acquire_positive.txt]
+        set figures [model::trace $dir {loop_sign 1.0} $trace freq_hz 1000 amp_ff 0 offset_v 0.02 acq 0]
+        set result [parameters::settle_time [parameters::waveform [slurp $trace] 2] \
+            [expr {[dict get $figures bias_on_at_us] * 1e-6}] 240e-6 10e-6 1.0 1e-3]
+        expr {[dict get $result settled] ? "settled with the loop positive" : ""}
+    }
+    rejects "run: loop sign other than 1 or -1" {loop_sign = 0.5 is neither} {
+        model::run $dir {loop_sign 0.5} freq_hz 1000 amp_ff 0
+    }
+
     rejects "run: unknown setting" {unknown model setting} {
         model::run $dir {} gain 2
     }
@@ -292,6 +389,54 @@ if {[catch {model::build [file join $work default]} reason]} {
         set arguments [string map {+lp_hz=2400.0 +lp_hz=2.4k} [model::plusargs [model::settings {}]]]
         exec vvp -n [file join $dir spanull_model_tb.vvp] {*}$arguments 2>@1
     }
+}
+
+# Verilator build, which the model testbench uses, against Icarus
+set fast [file join $work verilator]
+if {[catch {model::build $fast {} verilator} reason]} {
+    incr failed
+    puts "FAIL  verilator build: $reason"
+} else {
+    case "verilator: 20 fF at 100 Hz as in Icarus" {
+        near_relative [dict get [model::run $fast {} freq_hz 100 amp_ff 20] amplitude_v] [dict get $main amplitude_v] 1e-6
+    }
+    case "verilator: null with +10 mV as in Icarus" {
+        near [dict get [model::run $fast {} freq_hz 1000 amp_ff 0 offset_v 0.01] residual_mv] [dict get $null residual_mv] 1e-6
+    }
+    rejects "verilator: plusarg not a number" {model error: plusarg \+lp_hz=2.4k is not a number} {
+        set arguments [string map {+lp_hz=2400.0 +lp_hz=2.4k} [model::plusargs [model::settings {}]]]
+        exec [file join $fast spanull_model_tb] {*}$arguments 2>@1
+    }
+}
+
+# sequencer testbench: the recorded parameters, and a dead loop, which must be reported
+proc sequencer_bench {name parameters} {
+    global root work
+    set env_dir [file join $work sequencer $name]
+    set command [list env SIGNOFF_DIR=$env_dir tclsh [file join $root bench sequencer.tcl]]
+    if {$parameters ne ""} { lappend command $parameters }
+    set status [catch {exec {*}$command 2>@1} output]
+    return [list $status $output]
+}
+case "sequencer: recorded parameters, no failures" {
+    lassign [sequencer_bench typical {}] status output
+    if {$status} { return "bench failed: [string range $output 0 400]" }
+    expr {[regexp -line {^failures = 0$} $output] ? "" : "[lindex [split $output \n] end-1]"}
+}
+case "sequencer: dead loop, the residual at ready fails" {
+    lassign [sequencer_bench dead_loop [file join $cases sequencer_dead_loop.tcl]] status output
+    if {$status} { return "bench failed: [string range $output 0 400]" }
+    set count [regexp -all -line {^FAIL .*offset left at the signal input at ready} $output]
+    puts "      $count failures at ready"
+    expr {[regexp -line {^failures = [1-9][0-9]*$} $output] && $count > 0 ? "" : "no failure reported"}
+}
+case "sequencer: parameter file lacking kc stops the bench" {
+    lassign [sequencer_bench missing [file join $cases sequencer_missing_kc.tcl]] status output
+    expr {$status && [regexp {gives no kc} $output] ? "" : "bench ran: [string range $output 0 200]"}
+}
+case "sequencer: garbled parameter stops the bench" {
+    lassign [sequencer_bench garbled [file join $cases sequencer_garbled.tcl]] status output
+    expr {$status && [regexp {mult_vs is not a finite number} $output] ? "" : "bench ran: [string range $output 0 200]"}
 }
 
 # planted loop-sign fault in a copy of the model

@@ -24,6 +24,7 @@ module sequencer_reset_tb;
   spanull_sequencer free_sequencer (
     .refclk (refclk),
     .en     (en),
+    .ref_lost(1'b0),
     .acq    (acq),
     .bias_en(outputs[0][5]),
     .zero   (outputs[0][4]),
@@ -36,6 +37,7 @@ module sequencer_reset_tb;
   spanull_sequencer held_sequencer (
     .refclk (held_refclk),
     .en     (en),
+    .ref_lost(1'b0),
     .acq    (acq),
     .bias_en(outputs[1][5]),
     .zero   (outputs[1][4]),

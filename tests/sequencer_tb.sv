@@ -21,6 +21,7 @@ module sequencer_tb;
   logic       refclk = 1'b0;
   logic       running = 1'b1;
   logic       en;
+  logic       ref_lost = 1'b0;
   logic [3:0] acq = 4'd0;
   logic       bias_en, zero, reset, fast, park, ready;
   real        dc_ff = 0.0;
@@ -32,6 +33,7 @@ module sequencer_tb;
   spanull_sequencer sequencer (
     .refclk (refclk),
     .en     (en),
+    .ref_lost(ref_lost),
     .acq    (acq),
     .bias_en(bias_en),
     .zero   (zero),
@@ -63,12 +65,54 @@ module sequencer_tb;
   realtime t_en;
   realtime last_rise = -1.0;
   realtime last_en_fall = -1.0;
+  realtime last_lost = -1.0;
   realtime park_fall = -1.0;
   logic    park_fall_refclk;
   realtime ready_time = -1.0;
   realtime edge_time [0:255];
   real     out_at [0:255];
-  real     corr_at [0:255];
+  real     vin_at [0:255];
+
+  // Channel parameters, recorded from a model testbench run and given as plusargs. The model reads
+  // its settings 1 ps after time zero.
+  function automatic real parameter_value(input string name);
+    string text, rest;
+    real value;
+    if (!$value$plusargs({name, "=%s"}, text)) begin
+      $display("FAIL 0.000 us, parameters: plusarg +%s=<number> missing", name);
+      $fatal(1);
+    end
+    if ($sscanf(text, "%g", value) != 1 || $sscanf(text, "%g%s", value, rest) == 2) begin
+      $display("FAIL 0.000 us, parameters: plusarg +%s=%s is not a number", name, text);
+      $fatal(1);
+    end
+    return value;
+  endfunction
+
+  initial begin
+    channel.vdd_now        = parameter_value("vdd");
+    channel.fe_gain_now    = parameter_value("fe_gain");
+    channel.fe_hp_hz_now   = parameter_value("fe_hp_hz");
+    channel.mult_a_now     = parameter_value("mult_a");
+    channel.mult_vs_now    = parameter_value("mult_vs");
+    channel.mult_chop_now  = parameter_value("mult_chop");
+    channel.lp_hz_now      = parameter_value("lp_hz");
+    channel.kc_now         = parameter_value("kc");
+    channel.comp_fast_now  = parameter_value("comp_fast");
+    channel.comp_track_now = parameter_value("comp_track");
+    channel.comp_range_now = parameter_value("comp_range");
+    channel.corr_limit_now = parameter_value("corr_limit");
+    channel.comp_share_now = parameter_value("comp_share");
+    channel.corn_tau_now   = parameter_value("corn_tau");
+    channel.off_start_now  = parameter_value("off_start");
+    channel.off_level_now  = parameter_value("off_level");
+    channel.off_tau_now    = parameter_value("off_tau");
+    channel.loop_sign_now  = parameter_value("loop_sign");
+    channel.buf_gain_now   = parameter_value("buf_gain");
+    channel.buf_low_now    = parameter_value("buf_low");
+    channel.buf_high_now   = parameter_value("buf_high");
+    channel.dt_ns_now      = parameter_value("dt_ns");
+  end
 
   // reference, held at its level while stopped
   always #(PERIOD / 2) if (running) refclk = ~refclk;
@@ -79,6 +123,7 @@ module sequencer_tb;
   end
 
   always @(negedge en) last_en_fall = $realtime;
+  always @(posedge ref_lost) last_lost = $realtime;
 
   always @(negedge park) begin
     park_fall = $realtime;
@@ -92,7 +137,7 @@ module sequencer_tb;
 
   // outputs move only on a rising reference edge or when en falls
   always @(outputs)
-    if (armed && $realtime != last_rise && $realtime != last_en_fall)
+    if (armed && $realtime != last_rise && $realtime != last_en_fall && $realtime != last_lost)
       fail($sformatf("outputs changed to %b between reference edges", outputs));
 
   initial begin
@@ -171,7 +216,7 @@ module sequencer_tb;
       edge_time[rise] = $realtime;
       #1;
       out_at[rise] = out_v;
-      corr_at[rise] = corr_v;
+      vin_at[rise] = channel.vin;
       #(0.25 * PERIOD - 1.0);
       check_outputs(expected(rise, length), $sformatf("period %0d after en", rise));
       if (rise == change_at) acq = change_to;
@@ -207,7 +252,7 @@ module sequencer_tb;
       fail($sformatf("carrier returned at %0.3f us, expected at the rising edge %0d at %0.3f us", park_fall / 1000.0,
                      carrier, edge_time[carrier] / 1000.0));
 
-    residual = offset_v - channel.kc * corr_at[last];
+    residual = vin_at[last];
     if (ready_time < 0.0) $display("case %s: ready never rose", name);
     else $display("case %s: ready %0.3f us after en, output %0.4f V and %0.4f V %0d periods later, %0.4f mV %s",
                   name, (ready_time - t_en) / 1000.0, out_at[last], out_at[last + AFTER_READY], AFTER_READY,
@@ -224,8 +269,8 @@ module sequencer_tb;
                      out_at[last + AFTER_READY], OUTPUT_TOLERANCE * 1000.0));
 
     if ($abs(residual) > RESIDUAL_TOLERANCE)
-      fail($sformatf("offset left at the signal input at ready %0.3f mV (correction %0.4f V), expected within %0.1f mV",
-                     residual * 1000.0, corr_at[last], RESIDUAL_TOLERANCE * 1000.0));
+      fail($sformatf("offset left at the signal input at ready %0.3f mV, expected within %0.1f mV",
+                     residual * 1000.0, RESIDUAL_TOLERANCE * 1000.0));
 
     en = 1'b0;
     hold_off(2);
@@ -300,6 +345,42 @@ module sequencer_tb;
     hold_off(2);
   endtask
 
+  // the reference stops at the given level with en high; the bias block's watchdog asserts ref_lost
+  // until bias_en has fallen, and the sequence starts over once the reference returns
+  task automatic lost_run(input logic [3:0] code, input int rise, input logic level, input string state);
+    int length = acquisition_length(code);
+    int rises_before;
+
+    label = $sformatf("reference lost %s in %s, acq %0d", level ? "high" : "low", state, code);
+    start(code);
+    follow(length, rise, -1, 4'd0);
+    if (level) @(posedge refclk);
+    else @(negedge refclk);
+    running = 1'b0;
+    #(2.0 * PERIOD);
+    rises_before = rises;
+    ref_lost = 1'b1;
+    #0.001;
+    check_outputs(OFF, "1 ps after ref_lost rose");
+    #20;
+    ref_lost = 1'b0;
+    repeat (20) begin
+      #(PERIOD);
+      check_outputs(OFF, "reference stopped after ref_lost, en high");
+    end
+    if (rises != rises_before) fail("the reference moved while stopped");
+    running = 1'b1;
+    rises_at_en = rises;
+    park_fall = -1.0;
+    ready_time = -1.0;
+    follow(length, ready_rise(length) + 2, -1, 4'd0);
+    if (ready_time != edge_time[ready_rise(length)])
+      fail($sformatf("ready rose at %0.3f us, expected at the rising edge %0d after the reference returned",
+                     ready_time / 1000.0, ready_rise(length)));
+    en = 1'b0;
+    hold_off(2);
+  endtask
+
   initial begin
     #1 en = 1'b0;
     hold_off(3);
@@ -340,6 +421,10 @@ module sequencer_tb;
     full_run(4'd1, -1, 4'd0, "acq 1 after the reference restarted low");
     stopped_run(4'd10, SYNC_EDGES + 21, 1'b1, "acquire");
     full_run(4'd0, -1, 4'd0, "acq 0 after the reference restarted high");
+
+    // the reference lost with en high, in ready and in acquisition
+    lost_run(4'd0, SYNC_EDGES + 40, 1'b0, "ready");
+    lost_run(4'd3, SYNC_EDGES + 10, 1'b1, "acquire");
 
     $display("failures = %0d", failures);
     $finish;

@@ -1,0 +1,13 @@
+ref_loss measurement: ready stays high after the high stop, so there is no figure
+* fails
+.param vdd=1.8 lowstop=455u resume=520u highstop=920u tstop=990u
+.csparam lowstop={lowstop}
+.csparam resume={resume}
+.csparam highstop={highstop}
+.csparam tstop={tstop}
+.csparam supply={vdd}
+vready ready 0 pwl(0 0 360u 0 360.001u 1.8 475u 1.8 475.001u 0 870u 0 870.001u 1.8)
+rready ready 0 1k
+.tran 0.1u {tstop} 0 0.1u
+.include ../../bench/ref_loss_measure.spice
+.end

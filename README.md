@@ -3,10 +3,13 @@
 Spanull is a capacitive vibration-sensor readout on SKY130. It drives the proof mass of a MEMS
 differential capacitor with a 100 kHz carrier, turns the sense charge into a voltage, demodulates it
 against the carrier reference and delivers 10 Hz to 1 kHz at about 25 mV/fF (0.5 V at 20 fF) about
-mid-supply. Offset is removed by multiplicative feedback: a second Gilbert multiplier on the same
+mid-supply. The channel passes the sensor's motion down to DC, so a static offset of the sensor
+itself (a mismatch of the sense capacitors at rest, or gravity on the proof mass) reaches the output
+at full gain; the datasheet gives the largest that full scale still fits beside. Offset is removed by multiplicative feedback: a second Gilbert multiplier on the same
 reference senses the unfiltered demodulator output, integrates it and feeds a correction pair below
 the forward multiplier's quad. The channel calibrates itself at every enable, with the proof mass
-parked at mid-supply, and raises `ready` within 1 ms.
+parked at mid-supply, and raises `ready` within 1 ms. If the reference stops, `ready` falls within
+five reference periods and the channel powers down until the reference returns.
 
 ```
  carrier --[carrier gate]-- pm                  +------ compensator <--- refp/refn, fast, zero
@@ -17,28 +20,33 @@ parked at mid-supply, and raises `ready` within 1 ms.
                        \---------/       (charge amp,       | up/un (unfiltered)
                                           input and output  +-----> compensator
                                           CM feedback)
- ref --[kit buffers]--+--> bias block (constant-gm bias, vmid, vocm, reference network) --> refp/refn
+ ref --[kit buffers]--+--> bias block (constant-gm bias, vmid, vocm, reference network,
+                      |                reference watchdog) --> refp/refn, ref_lost
                       +--> sequencer --> bias_en, zero, reset, fast, park, ready
  en, acq[3:0] --------/
 ```
 
 Each analog block is one hand-written SPICE subcircuit in `cells/`, the sequencer is synthesisable
-SystemVerilog in `rtl/`, and the testbenches are plain ngspice decks in `bench/`. The demodulator
-core, `spanull_multiplier` and `spanull_compensator`, is drawn by the Magic Tcl scripts in
-`layout/` from the kit's device generators, and every channel testbench simulates its extracted
-netlist (Magic's extraction with each device's fingers merged as in the schematic). A real-number
+SystemVerilog in `rtl/`, and the testbenches are plain ngspice decks in `bench/`. The front end and
+the demodulator core (`spanull_frontend`, `spanull_multiplier` and `spanull_compensator`) are drawn
+by the Magic Tcl scripts in `layout/` from the kit's device generators, and every channel testbench
+simulates their extracted netlists (Magic's extraction with each device's fingers merged). The bias
+block and the buffer are still simulated from their schematics with estimated wire loads. A real-number
 SystemVerilog model of the channel in `model/` takes its parameters from block testbenches at each
 corner, and the sequencer goes through the stock OpenROAD flow from `flow/`. The datasheet is
 [doc/datasheet.rst](doc/datasheet.rst); the design notes, testbenches, design review and design
 failures are beside it in `doc/`.
 
-| `spanull_multiplier` (117,000 um2) | `spanull_compensator` (92,000 um2) |
-|---|---|
-| ![Multiplier layout](doc/spanull_multiplier_layout.png) | ![Compensator layout](doc/spanull_compensator_layout.png) |
+| `spanull_multiplier` (123,900 um2) | `spanull_compensator` (101,400 um2) | `spanull_frontend` (40,500 um2) |
+|---|---|---|
+| ![Multiplier layout](doc/spanull_multiplier_layout.png) | ![Compensator layout](doc/spanull_compensator_layout.png) | ![Front-end layout](doc/spanull_frontend_layout.png) |
 
-Both cells are mostly MIM: the 131 pF low-pass capacitor and the 99 pF integrator. The signal
+The core cells are mostly MIM: the 131 pF low-pass capacitor, split in two halves of opposite
+orientation, the 101 pF integrator and the 12.6 pF decoupling of the correction reference. The signal
 pair, the reference quad and both quads of the compensator are common-centroid arrays with dummies,
-and the loads and low-pass arms are interdigitated resistor pairs.
+and the loads and low-pass arms are interdigitated resistor pairs. In the front end the input pair
+and both capacitor pairs (feedback and input common-mode injection) are common-centroid arrays, and
+`sp` and `sn` run as equal neighbours away from the carrier, `pm`, `park` and `reset` lines.
 
 ## Results
 
@@ -102,11 +110,11 @@ about 18 us.
 
 ## Set-up
 
-The project needs a machine with ngspice 45, Icarus Verilog 13, Magic, Netgen, KLayout, Tcl, the
-OpenROAD flow scripts under `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT` and the sign-off command
-`signoff`. The sign-off command judges every figure of the
-specification over corners and mismatch, and only a run whose last line is SIGNOFF PASS is signed
-off. A run that ends in SIGNOFF OPEN has failures that all stand in `signoff/pending`.
+The project needs a machine with ngspice 45, Icarus Verilog 13, Verilator (the model testbench
+compiles the real-number model with it), Magic, Netgen, KLayout, Tcl, the OpenROAD flow scripts under
+`$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT` and the sign-off command `signoff`. The sign-off
+command judges every figure of the specification over corners and mismatch, and only a run whose
+last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failures that all stand in `signoff/pending`.
 
 ```
 make test     # builds the sequencer, the layout and its netlists, runs the script tests and signoff run on every configuration
@@ -130,5 +138,7 @@ design notes record them:
 | `make dr14` | the ready testbench at ss_cold for acq 0 to 3 |
 | `make startup-mismatch` | the bias block's start-up over 30 mismatch samples at ss_cold and ff_hot |
 | `make overload` | the channel held at five times full scale for 0.2 ms, and its recovery, at each corner |
+| `make band-low` | the transistor channel's gain at 10 Hz against 100 Hz at tt |
+| `make static-range` | the largest static sense-capacitor mismatch at which full scale still fits the output swing, at ss_cold and 1.62 V |
 | `make model-record` | the model's gain from 1 Hz to 10 kHz and linearity from -40 to +40 fF at each corner, against the transistor channel at 10, 20 and 40 fF at tt |
 | `make crossings` | block testbenches, offset and noise with its static gain at the crossings of process, supply, temperature and passives |
