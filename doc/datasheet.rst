@@ -232,38 +232,39 @@ reference edge before ``en`` rises to that rise:
    * - 0
      - 16
      - 350 to 360
-     - 70
+     - 50
    * - 1
      - 20
      - 390 to 400
-     - 110
+     - 90
    * - 2
      - 24
      - 430 to 440
-     - 150
+     - 130
    * - 3
      - 28
      - 470 to 480
-     - 190
+     - 170
    * - k
      - 16 + 4 k
      - 350 + 40 k to 360 + 40 k
-     - 70 + 40 k
+     - 50 + 40 k
    * - 15
      - 76
      - 950 to 960
-     - 670
+     - 650
 
 The margin is the time by which the loop residual at the signal input has settled within 1 mV
-before fast mode ends, from ``make dr14`` on the final circuits (ready testbench at ss_cold,
-null offsets injected). Codes 0 to 3 also meet the 500 us stretch goal. The testbenches run at
-acq = 3.
+before fast mode ends at ss_cold (ready testbench, null offsets injected, 135 us after enable in the
+sign-off run of commit e3a7dec). Codes 0 to 3 also meet the 500 us stretch goal. The testbenches
+run at acq = 3.
 
 .. image:: startup.png
    :width: 80%
 
 The start-up transient at typical (en at 5 us, acq = 3, 20 fF at 100 Hz from t = 0, every block
-from its schematic, ``make sim`` on the final circuits): before ``ready`` the output is not defined.
+from its schematic, ``make sim`` on the circuits of commit fa91633, not run again since): before
+``ready`` the output is not defined.
 When the bias switches on, 25 us after en, the output swings to 1.6 V and then to vss for about
 18 us while the buffer's output stage comes up ahead of its own bias. The carrier returns at
 0.32 ms and ``ready`` rises at 0.48 ms.
@@ -273,9 +274,10 @@ Electrical characteristics
 
 Over the three sign-off corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and
 capacitors high) and ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low). Cp = 0 unless stated.
-Transistor figures come from the sign-off run named in the table's note, with the multiplier and
-compensator extracted from their layout; model figures come from the real-number model with the
-parameters that the same run measured at each corner.
+Transistor figures come from the sign-off run named in the table's note, with the front end, the
+multiplier and the compensator extracted from their layouts and the bias block and the buffer from
+their schematics; model figures come from the real-number model with the parameters that the same
+run measured at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -288,59 +290,71 @@ parameters that the same run measured at each corner.
      - Unit
      - Source
    * - Output amplitude at 20 fF, 100 Hz, Cp of 0 and 3 pF
-     - 0.442
-     - 0.494
-     - 0.555
+     - 0.421
+     - 0.472
+     - 0.532
      - V
-     - extracted core
+     - extracted blocks
    * - Gain change between Cp of 0 and 3 pF
      -
-     - 0.040
-     - 0.045
+     - 0.039
+     - 0.043
      - dB
-     - extracted core
+     - extracted blocks
    * - Upper -3 dB edge of the output
      - 1806
      - 2234
      - 2837
      - Hz
      - model
-   * - Lower -3 dB edge of the output (gain within 0.02 dB of 100 Hz at 1 Hz)
+   * - Lower -3 dB edge of the output (none down to 0.01 Hz, the lowest frequency run)
      -
      -
-     - 1
+     - 0.01
      - Hz
      - model
    * - Model against transistors, demodulated gain at 100 Hz
      -
-     - 0.074
-     - 0.075
+     - 0.002
+     - 0.009
      - dB
-     - model and extracted core
+     - model and extracted blocks
+   * - Model against transistors, time to a residual within 1 mV at the signal input
+     -
+     - 20
+     - 20
+     - %
+     - model and extracted blocks
    * - Output offset after calibration, mean plus and minus three sigma of 30 samples
-     - -7.3
+     - -14.3
      -
-     - 5.4
+     - 14.4
      - mV
-     - extracted core
+     - extracted blocks
    * - Imbalance left at the signal input after calibration (+20 mV injected, -20 mV on refp)
-     - -0.25
+     - -0.29
      -
-     - 0.03
+     - 0.05
      - mV
-     - extracted core
+     - extracted blocks
    * - Enable to ready, acq = 3, output within 5 mV of final
      -
      - 475
      - 475
      - us
-     - extracted core
+     - extracted blocks
+   * - Ready low after the reference stops, from its last edge
+     - 1.6
+     - 2.2
+     - 2.9
+     - periods
+     - bias schematic and RTL
    * - Equivalent input noise, 10 Hz to 1 kHz, Cp = 3 pF (estimate from .noise)
      -
-     - 5.5
-     - 5.6
+     - 3.4
+     - 3.6
      - aF
-     - extracted core
+     - extracted blocks
    * - Output headroom to vdd and to vss into 10 kOhm and 20 pF at 1.62 V
      -
      -
@@ -352,19 +366,19 @@ parameters that the same run measured at each corner.
      - 263
      -
      - uA
-     - extracted core
+     - extracted blocks
    * - Power-down supply current, ff_hot
      -
      -
-     - 0.075
+     - 0.074
      - uA
-     - extracted core
+     - extracted blocks
    * - Offset loop high-pass corner in track mode (acts on offsets, not on the signal)
-     - 0.77
+     - 0.76
      -
-     - 0.95
+     - 0.94
      - Hz
-     - extracted core
+     - extracted blocks
    * - Bias start-up, enable to within 5 % of final
      -
      -
@@ -372,18 +386,20 @@ parameters that the same run measured at each corner.
      - us
      - schematic
    * - Phase margins: charge amplifier, common-mode loops, compensation loop, buffer
-     - 60.2
+     - 58.5
      -
      -
      - deg
-     - extracted core
+     - extracted blocks
 
-The table comes from ``make test`` at commit bfbbb86 (2026-12-21 10:21 UTC), in which every
+The table comes from ``make test`` at commit e3a7dec (2026-12-21 15:17 UTC), in which every
 configuration ended SIGNOFF PASS. Typical is tt; min and max are taken over the three corners and,
-for the offset, over the 30 mismatch samples at each (mean less and plus three sigma). The noise is
-an estimate from .noise, because ngspice has no periodic noise analysis. The lower band edge is a
-bound: the model runs down to 1 Hz, where its gain still lies within 0.013 dB of its gain at
-100 Hz.
+for the offset, over the 30 mismatch samples at each (mean less and plus three sigma). The ready
+figure after a stopped reference also covers 0 and 70 C at 1.62 and 1.98 V in the range quoted in
+the start-up sequence. The noise is an estimate from .noise, because ngspice has no periodic noise
+analysis. The lower band edge is a bound: the model finds no edge down to 0.01 Hz, where its gain
+still lies within 0.013 dB of its gain at 100 Hz, and the transistor channel reads +0.017 dB at 10 Hz
+against 100 Hz (``make band-low``). The channel passes the sensor's motion down to DC.
 
 .. image:: model_gain.png
    :width: 70%
@@ -407,8 +423,8 @@ the table).
 Figures measured outside CI
 ---------------------------
 
-These come from the make targets named, on the final circuits with the core extracted, at tt unless
-stated. The design notes give each run in full.
+These come from the make targets named, at tt unless stated, on the circuits that the design notes
+name for each run (most of them before the front end was drawn). The design notes give each run in full.
 
 .. list-table::
    :header-rows: 1
@@ -426,7 +442,7 @@ stated. The design notes give each run in full.
        at ss_cold, 0.34 ms at ff_hot)
      - ``make overload``
    * - Cp imbalance: 30 fF more on one electrode at Cp = 3 pF
-     - 4.7 uV at the output per fF of imbalance
+     - 63 uV at the output per fF of imbalance (front end extracted)
      - ``make dr2``
    * - 1 mV at 100 Hz at a signal-pair gate
      - 5.4 uV at the output, 45 dB below the tone

@@ -438,3 +438,12 @@ Chopped imbalance converted at the baseband gain
    generator is off and pulls both up through the zero switch. When zero falls that part returns
    with corn and works against the correction. A fourth chain of the loop deck now measures the
    drift in power-down (off_start, off_level and off_tau), and the model carries it.
+
+Regenerative watchdog trip that left a runt
+   To make the watchdog's clear one full-swing pulse, two weak NMOS (W = 0.42 um, L = 4 um) let
+   ref_lost pull both capacitors down as it rose. At ss_cold the clear then stayed at full swing for
+   61 ns when the reference stopped low, but stopped at 0.95 V when it stopped high, because the
+   clear takes bias_en down and the clamps recharge the draining capacitor before the pull-down
+   wins; with weaker clamps (L = 1 and 2 um) the pull-down won and held ref_lost high until the
+   reference returned, which in power-down would hold a current path through clamp and pull-down.
+   The change was taken out, and the clear's width stays an open item (design review W2).

@@ -284,11 +284,15 @@ code keeps between that point and the end of fast mode at ss_cold:
      - 305
      - 190
 
-In the sign-off run of commit bfbbb86 (the README's table) the ready testbench at acq = 3 reads
-residual_settled_us of 65 us at tt, 115 us at ss_cold and 85 us at ff_hot. Fast mode ends at times
-set by the sequencer alone, so the margin at ss_cold is 70 us for acq = 0 and grows by 40 us a
-code. Every code keeps at least two fast time constants at ss_cold, so the
-acquisition count N = 16 + 4 acq is kept. The testbenches run at acq = 3 (ready at 475 us), and the
+The table above is from the circuits before the correction reference ``corn`` was decoupled
+(see Noise). In the sign-off run of commit bfbbb86 the ready testbench at acq = 3 read
+residual_settled_us of 65 us at tt, 115 us at ss_cold and 85 us at ff_hot; in the sign-off run of
+commit e3a7dec (the README's table), with 12.6 pF on corn, it reads 75, 135 and 95 us. Fast mode ends
+at times set by the sequencer alone, so the margin at ss_cold is now 50 us for acq = 0 (70 us before)
+and grows by 40 us a code. The acquisition count N = 16 + 4 acq was chosen so that every code keeps
+at least two fast time constants (about 55 us) at ss_cold; acq = 0 no longer does, which is design
+review W1 and stands open. 50 us still covers an offset at the full correction range of 30 mV, which
+needs tau ln 1.5, about 11 us, more than the testbench's 20 mV. The testbenches run at acq = 3 (ready at 475 us), and the
 ready time for code acq is 355 + 40 acq us, so every code meets 1 ms and codes 0 to 3 meet 500 us.
 With the compensator's bias sink a tenth as wide (the planted fault), the residual is still 11 mV
 when the run ends and the ready row reads 1195 us at tt (a hand run of the patched copy on the
@@ -370,8 +374,13 @@ Cp = 3 pF moves the output by 0.14 mV at tt, 4.7 uV per fF of imbalance, because
 common-mode loop holds the electrodes' carrier swing near 3 mV.
 In the run after the repair of design review DR26 (``JOBS=2 make dr2`` on the working tree of
 2026-12-21, tt), which simulated the front end from its extraction as it stood in that tree, the
-same imbalance moved the output by 1.89 mV, 63 uV per fF, thirteen times the figure above. The
-cause was not looked into.
+same imbalance moved the output by 1.89 mV, 63 uV per fF, thirteen times the figure above. It was
+run again on the final front end (``tclsh scripts/records.tcl cp_imbalance``, working tree of
+2026-12-21, tt) and read 1.894 mV again. The electrodes' carrier swing itself hardly moved (the
+frontend_loop testbench's vx_mv reads 6.5 mV at tt with the front end extracted against 5.8 mV from
+its schematic), so the rise comes from the phase of that swing or from a path that the drawing
+added; the cause was not found. At 63 uV per fF, 30 fF of imbalance stays well inside the offset
+budget, and the datasheet quotes the new figure.
 
 Carrier on over 10 mismatch samples (first part of ``make dr2``, design review DR2 and DR11, final
 circuits, core extracted, tt): the channel running with the carrier on and dC = 0 against the
@@ -1232,6 +1241,57 @@ Nearly all of the icm_out figure and about 40 fF of each feedback output figure 
 metal4 overlap inside the MIM plates, which Magic counts again beside the MIM devices, as in the
 multiplier's low-pass capacitor. The extracted channel therefore sees each feedback capacitor about
 4.9 % larger and each injection stack about 4.7 % larger than the schematic.
+
+That extra feedback capacitance is what moves the channel's figures between the schematic and the
+drawn front end. The gain testbench at ss_cold reads 0.421 V at 20 fF with the front end extracted
+(``signoff sim signoff/spanull.toml gain --corner ss_cold``, working tree of 2026-12-21) against
+0.4415 V in the sign-off run of commit bfbbb86, 4.6 % lower, so the amplitude row keeps 21 mV to its
+0.40 V limit there; the README's table has the sign-off run's figures. The frontend_loop testbench's
+replica capacitor cancels only the 1 pF MIM, so the 50 fF beside it stays in the loop as a
+feedback path the break does not open: the loop gain it prints at 100 kHz reads 18 at tt with
+the front end extracted and 78 from the schematic (about T/(1 + 0.05 T)), while at the 5 to 9 MHz
+crossover the same path changes the loop gain by a few percent, so the phase margin (81.6 against
+80.0 degrees at tt) is still read correctly. No device was resized for either effect: the overlap
+lies where the MIM's own top plate stands between the two metals, so it is taken as Magic's count
+rather than a capacitance of the silicon, which was not checked with another extractor.
+
+.. list-table:: Channel figures with the front end from its schematic and extracted
+   :header-rows: 1
+
+   * - Figure
+     - Schematic front end
+     - Extracted front end
+   * - noise, tt / ss_cold / ff_hot (aF)
+     - 3.38 / 3.60 / 3.27
+     - 3.43 / 3.62 / 3.33
+   * - gain change between Cp of 0 and 3 pF, worst corner (dB)
+     - 0.045 (ff_hot)
+     - 0.043 (ff_hot)
+   * - amplitude at ss_cold (V)
+     - 0.4415
+     - 0.4212
+   * - offset, mean plus and minus three sigma at ss_cold (mV)
+     - -9.5 / +10.5
+     - -14.3 / +14.4
+   * - offset's carrier-on term at ss_cold, one sigma (mV)
+     - 2.48
+     - 4.44
+
+The extracted column is the sign-off run of commit e3a7dec (``make test`` in a clean clone). The
+noise and offset of the schematic column come from the same circuits with the front end's
+``[[cell]]`` entry taken out of a scratch copy of the configuration (``signoff sim
+signoff/spanull.toml noise`` and ``offset --corner ss_cold``, and the noise decks of the other two
+corners with the schematic put back by hand, with ngbehavior=hsa, working tree of 2026-12-21); the
+gain change and amplitude are those of the sign-off run of commit bfbbb86, before the drawing.
+
+The offset row keeps only 0.6 mV to its limit at ss_cold with the front end extracted. Nearly all of
+the growth is the carrier-on term: its spread over the 30 samples rose from 2.5 to 4.4 mV one sigma
+at ss_cold (2.8 and 2.7 mV at tt and ff_hot), and with no mismatch the drawn front end already gives
+0.7 mV at tt, where the schematic gives none. The injection pair's units follow the kit's area law,
+so splitting them does not change the pair's own spread; what in the extraction raises the term was
+not found, nor why the schematic with the split arrays reads 2.5 mV where the single plates gave
+1.5 mV at ss_cold in the sign-off run of commit bfbbb86 (the table at the top of this section). The Cp imbalance figure of ``make dr2`` rose thirteen times on the same drawing (runs
+kept out of CI), which points at the same conversion of a carrier-phase imbalance.
 
 The gain testbench at tt read 0.4722 and 0.4743 V with the single-plate front end extracted against
 0.4931 and 0.4954 V with its schematic, a fall of 4.2 %. The core's layouts were rebuilt between

@@ -37,7 +37,8 @@ Findings
        will state the output shift per fF of Cp imbalance.
      - Now: make dr2, the channel with the carrier on over 10 mismatch samples against the offset
        testbench of the same seed (seven agree within 1 mV, three differ by up to 1.7 mV; design
-       notes), and Cp of 3.00 against 3.03 pF (4.7 uV per fF, in the datasheet).
+       notes), and Cp of 3.00 against 3.03 pF (4.7 uV per fF with the front end from its schematic,
+       63 uV per fF with it extracted, in the datasheet).
    * - DR3
      - With the reference held static the closed loop forces up - un to the compensator's own
        offset, so a DC bench reports about -2 Vos of the compensator and hides the load mismatch.
@@ -335,3 +336,49 @@ them. Cases DR18 to DR22 concern force feedback, which is not built yet; their t
      - A reference watchdog in the bias block clears the sequencer asynchronously.
      - Now: ref_loss testbench rows ref_loss_ready (at most five periods at every corner) and
        ref_running_ready (0 and 70 C, 1.62 and 1.98 V); the sequencer testbench's lost_run cases.
+
+Review of the reference watchdog and of the correction reference's decoupling
+-----------------------------------------------------------------------------
+
+The reference watchdog in the bias block and the 12.6 pF on the compensator's ``corn`` were read by
+one reviewer who had no part in them, with transistor runs of the ref_loss and ready testbenches and
+of the watchdog's clear through a chain of kit cells built like the routed sequencer's input path.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 9 27 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - W1
+     - During the two periods with zero high, corp and corn are joined while fast mode integrates,
+       and corn's return to its rest after zero falls gave the loop a head start. With 12.6 pF on
+       corn that return takes about 7.6 us and the joined node moves less, so at ss_cold and
+       acq = 0 the residual settles within 1 mV at 135 us instead of 115 us. Fast mode ends at
+       185 us, so the margin falls from 70 to 50 us, under the two fast time constants (about
+       55 us) that the acquisition count was chosen to keep.
+     - moderate
+     - None in the circuit yet. No row fails (the ready testbench runs at acq = 3, where the margin
+       is 170 us), and 50 us still covers an offset at the full correction range of 30 mV, which
+       needs tau ln 1.5, about 11 us, more than the testbench's 20 mV. Either a base count of 18
+       periods or a corn that starts at or below its rest when zero falls would restore the rule.
+     - Listed open in signoff/pending; the ready testbench's residual_settled_us at ss_cold in the
+       sign-off run gives the margin at acq = 0 (design notes).
+   * - W2
+     - The watchdog's clear is a pulse timed by the circuit itself: ref_lost crosses the logic
+       threshold slowly (the capacitors fall at 45 mV/us) and falls again once bias_en has fallen
+       and the clamps recharge the capacitors. The co-simulated sequencer has one threshold and
+       turns any crossing into a reset of every flop, so no testbench can fail on a short or partial
+       clear. Through kit cells at ss_cold the clear was 4.1 ns of full swing, but a reference that
+       returns within about 1 ns of the trip gives a pulse of any width, and flops on the direct and
+       on the buffered clear can then resolve differently.
+     - minor
+     - None yet. A regenerative trip (ref_lost pulling both capacitors down) was tried and kept the
+       clear at full swing for 61 ns when the reference stopped low, but a pulse that stopped at
+       0.95 V when it stopped high, so it was not kept; the fix needs a clear held until bias_en has
+       fallen at every flop.
+     - Listed open in signoff/pending; a transistor-level run of the watchdog with the routed
+       sequencer's netlist, with the reference's return swept across the trip, is the test.
