@@ -123,15 +123,14 @@ Operating conditions
      - 10 kOhm to mid-supply with 20 pF
      -
      -
-     -
 
 The host must hold ``en`` low for at least one reference period after the supply is valid, and
 keep ``ref`` running from before ``en`` rises and for as long as it reads the output.
 
 A static sense-capacitor mismatch (or any static dC) shifts the output by the full channel gain, so
-it takes part of the output swing that full scale needs. At ss_cold and 1.62 V, 20 fF of signal still stays 200 mV inside
-either rail beside a static mismatch of up to 13.7 fF of either sign, 1.4 % of the 1 pF sense
-capacitors (``make static-range`` run on the working tree of 2026-12-21: the transistor channel
+it takes part of the output swing that full scale needs. At ss_cold and 1.62 V, 20 fF of signal
+still stays 200 mV inside either rail beside a static mismatch of up to 13.7 fF of either sign,
+1.4 % of the 1 pF sense capacitors (``make static-range`` run on the working tree of 2026-12-21: the transistor channel
 with the front end and the core extracted, dC ramped slowly through both swing limits).
 
 Operation
@@ -139,8 +138,9 @@ Operation
 
 The front end is a fully differential charge amplifier with 1 pF MIM feedback capacitors and
 pseudo-resistors, so the sense charge 2 dC (Vc - Vx) appears as a differential voltage at the
-carrier. Its input common-mode loop holds the electrodes' carrier swing near 3 mV at any Cp, which
-keeps the gain within 0.05 dB between Cp of 0 and 3 pF. The forward multiplier, a subthreshold
+carrier. Its input common-mode loop holds the electrodes' carrier swing to about 6.5 mV at Cp = 0
+and tt (frontend_loop testbench, front end extracted), which keeps the gain within 0.05 dB between
+Cp of 0 and 3 pF. The forward multiplier, a subthreshold
 Gilbert cell, demodulates that voltage against the reference; an RC low-pass near 2 kHz removes the
 carrier harmonics, and a class-AB buffer with a gain of 2.1 drives the output about its own
 mid-supply.

@@ -1290,7 +1290,11 @@ at ss_cold (2.8 and 2.7 mV at tt and ff_hot), and with no mismatch the drawn fro
 0.7 mV at tt, where the schematic gives none. The injection pair's units follow the kit's area law,
 so splitting them does not change the pair's own spread; what in the extraction raises the term was
 not found, nor why the schematic with the split arrays reads 2.5 mV where the single plates gave
-1.5 mV at ss_cold in the sign-off run of commit bfbbb86 (the table at the top of this section). The Cp imbalance figure of ``make dr2`` rose thirteen times on the same drawing (runs
+1.5 mV at ss_cold in the sign-off run of commit bfbbb86 (the table at the top of this section). Three fF added between sp and icm_out (0.1 % of one injection
+capacitor) moves the carrier-on term by -3.36 mV per fF with the front end from its schematic and by
+-3.08 mV per fF with it extracted (``signoff sim signoff/spanull.toml offset --corner ss_cold
+--samples 0`` in scratch copies, working tree of 2026-12-21), so the drawn front end does not convert
+the injection pair's mismatch more strongly; the larger spread must come from another term. The Cp imbalance figure of ``make dr2`` rose thirteen times on the same drawing (runs
 kept out of CI), which points at the same conversion of a carrier-phase imbalance.
 
 The gain testbench at tt read 0.4722 and 0.4743 V with the single-plate front end extracted against

@@ -247,7 +247,7 @@ transistor runs at tt. The doc/ folder was not part of that reading.
      - Now: Makefile.
 
 Review of the signed-off channel and of the plan beyond the specification
-------------------------------------------------------------------------
+-------------------------------------------------------------------------
 
 The signed-off channel was run again from a clean clone, and its layout scripts, extractions, model,
 model testbench, sequencer testbenches and flow were read. The plan's two new parts, the rest of
