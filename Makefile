@@ -20,7 +20,7 @@ build/rtl/spanull_sequencer.vvp: $(rtl_sources)
 # demodulator core from the kit's device generators; Magic writes its cells beside itself
 layout: $(drawn:%=build/layout/%.gds) $(drawn:%=build/layout/%.spice)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/metal.tcl
 	rm -rf build/layout/$* $@
 	mkdir -p build/layout/$*
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../../$< < /dev/null > magic.log 2>&1

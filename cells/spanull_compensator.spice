@@ -84,8 +84,8 @@ xrrep vdd cr vss sky130_fd_pr__res_high_po w=0.69 l=1210 $ 575 kOhm, 0.58 V at 1
 xmprep corn corn cr vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ quarter of the correction device at a quarter of its current
 xmnrep corn bn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of mnb, 1 uA
 * corn is a 0.6 Mohm node, so its generator's current noise near the carrier reaches the correction
-* pair as noise at the signal input. Decoupled at the carrier it drops from about half of the
-* channel's sideband noise to a few percent.
+* pair as noise at the signal input. Decoupled at the carrier, corn and the bias behind it fall from
+* about half of the channel's sideband noise power to a fifth.
 xccn1 corn vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=7 $ 12.6 pF, 126 kOhm at the carrier, bottom plates on vdd
 
 .ends spanull_compensator

@@ -325,18 +325,22 @@ module sequencer_tb;
     hold_off(2);
   endtask
 
-  // reference stopped at the given level in the given period, en dropped, then the reference restarted
-  task automatic stopped_run(input logic [3:0] code, input int rise, input logic level, input string state);
-    int length = acquisition_length(code);
-    int rises_before;
-
-    label = $sformatf("reference stopped %s in %s, acq %0d", level ? "high" : "low", state, code);
+  // the run up to the given period, then the reference held at the given level for two periods
+  task automatic stop_reference(input logic [3:0] code, input int rise, input logic level);
     start(code);
-    follow(length, rise, -1, 4'd0);
+    follow(acquisition_length(code), rise, -1, 4'd0);
     if (level) @(posedge refclk);
     else @(negedge refclk);
     running = 1'b0;
     #(2.0 * PERIOD);
+  endtask
+
+  // reference stopped at the given level in the given period, en dropped, then the reference restarted
+  task automatic stopped_run(input logic [3:0] code, input int rise, input logic level, input string state);
+    int rises_before;
+
+    label = $sformatf("reference stopped %s in %s, acq %0d", level ? "high" : "low", state, code);
+    stop_reference(code, rise, level);
     rises_before = rises;
     drop("with the reference stopped");
     hold_off(20);
@@ -352,12 +356,7 @@ module sequencer_tb;
     int rises_before;
 
     label = $sformatf("reference lost %s in %s, acq %0d", level ? "high" : "low", state, code);
-    start(code);
-    follow(length, rise, -1, 4'd0);
-    if (level) @(posedge refclk);
-    else @(negedge refclk);
-    running = 1'b0;
-    #(2.0 * PERIOD);
+    stop_reference(code, rise, level);
     rises_before = rises;
     ref_lost = 1'b1;
     #0.001;
