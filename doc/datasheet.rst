@@ -392,8 +392,8 @@ run measured at each corner.
      - deg
      - extracted blocks
 
-The table comes from ``make test`` at commit e3a7dec (2026-12-21 15:17 UTC), in which every
-configuration ended SIGNOFF PASS. Typical is tt; min and max are taken over the three corners and,
+The table comes from ``make test`` at commit 861f96d (2026-12-21 16:08 UTC), in which every
+configuration ended SIGNOFF PASS; the run of commit e3a7dec gave the same figures. Typical is tt; min and max are taken over the three corners and,
 for the offset, over the 30 mismatch samples at each (mean less and plus three sigma). The ready
 figure after a stopped reference also covers 0 and 70 C at 1.62 and 1.98 V in the range quoted in
 the start-up sequence. The noise is an estimate from .noise, because ngspice has no periodic noise

@@ -51,7 +51,7 @@ and both capacitor pairs (feedback and input common-mode injection) are common-c
 ## Results
 
 <!-- results begin -->
-From `make test` (`signoff run` on each configuration) at commit e3a7dec, finished 2026-12-21 15:17 UTC. Verdicts: spanull PASS, spanull_compensator PASS, spanull_frontend PASS, spanull_multiplier PASS.
+From `make test` (`signoff run` on each configuration) at commit 861f96d, finished 2026-12-21 16:08 UTC. Verdicts: spanull PASS, spanull_compensator PASS, spanull_frontend PASS, spanull_multiplier PASS.
 
 "Extracted blocks" marks a figure simulated with the drawn front end, multiplier and compensator extracted from their layouts (Magic's extraction with each device's fingers merged); in the channel's testbenches the bias and the buffer are hand-written schematics with estimated wire loads, which signoff's own status column calls "schematic". "Bias schematic and RTL" marks the watchdog's testbench, the bias block's schematic with the sequencer's RTL co-simulated. "Model" marks a figure of the real-number model, whose parameters the same run measured on the transistors. Open items are listed in `signoff/pending`.
 
