@@ -12,8 +12,8 @@ static_range: the static sense-capacitor mismatch at which full scale still fits
 .include stimulus.spice
 
 * acq = 0 raises ready near 0.36 ms. dC then ramps at 45 fF/ms to +45 fF, down to -45 fF and back
-* to zero; each limit is crossed once going out and once coming back, so the low-pass lag cancels
-* in the mean of the two crossings.
+* to zero; each limit is crossed once going out and once coming back. The output returns early
+* after the overdrive, so the mean of the two crossings keeps the low-pass lag.
 .param vdd=1.8 tstart=0.6m tstop=4.6m
 .csparam tstart={tstart}
 .csparam supply={vdd}

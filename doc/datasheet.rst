@@ -6,8 +6,8 @@ differential capacitor with a 100 kHz carrier, converts the sense charge to a vo
 it against the carrier reference and delivers the sensor's motion from DC to about 2 kHz at
 25 mV/fF (0.5 V at 20 fF) about mid-supply. Because the band reaches DC, a static offset of the
 sensor itself (a mismatch of the two sense capacitors at rest, or gravity on the proof mass) reaches
-the output at full gain; the largest that full scale still fits beside is given under Operating
-conditions. The channel removes its own offset at every enable by
+the output at full gain and takes part of the swing that full scale needs (see Operating
+conditions). The channel removes its own offset at every enable by
 multiplicative feedback: a second Gilbert multiplier on the same reference senses the unfiltered
 demodulator output, integrates it and drives a correction pair below the forward multiplier's
 quad. With the proof mass parked, calibration takes a count of reference periods set by the
@@ -128,10 +128,9 @@ The host must hold ``en`` low for at least one reference period after the supply
 keep ``ref`` running from before ``en`` rises and for as long as it reads the output.
 
 A static sense-capacitor mismatch (or any static dC) shifts the output by the full channel gain, so
-it takes part of the output swing that full scale needs. At ss_cold and 1.62 V, 20 fF of signal
-still stays 200 mV inside either rail beside a static mismatch of up to 13.7 fF of either sign,
-1.4 % of the 1 pF sense capacitors (``make static-range`` run on the working tree of 2026-12-21: the transistor channel
-with the front end and the core extracted, dC ramped slowly through both swing limits).
+it takes part of the output swing that full scale needs. At ss_cold and 1.62 V, a static mismatch
+of 13.7 fF beside 20 fF of signal brings the output closer than 200 mV to the rail, with either
+sign. No static range is quoted, because no run has yet measured held levels at that corner.
 
 Operation
 ---------
@@ -457,8 +456,9 @@ name for each run (most of them before the front end was drawn). The design note
      - within 5 % of final in 9.6 us at ss_cold and 7.2 us at ff_hot, every sample
      - ``make startup-mismatch``
    * - Static sense-capacitor mismatch beside full scale, ss_cold at 1.62 V
-     - up to 13.7 fF of either sign keeps 20 fF of signal 200 mV inside the rails
-     - ``make static-range``
+     - 13.7 fF of either sign beside 20 fF of signal brings the output closer than 200 mV to the
+       rail; no range is quoted
+     - none; ``make static-range`` overstates the range (design notes)
    * - Crossings: ss at 70 C, ff at 0 C, ff at 70 C and 1.62 V, passives against the transistors
      - every block testbench meets its row; offset with no mismatch within 0.16 mV, noise up
        to 6.4 aF, track corner up to 1.7 Hz, phase margins at least 59.9 deg

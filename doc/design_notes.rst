@@ -355,11 +355,13 @@ Runs kept out of CI
 -------------------
 
 ``make static-range`` (working tree of 2026-12-21, front end and core extracted, ss_cold at
-1.62 V, Cp = 3 pF): with dC ramped at 45 fF/ms through both swing limits and the two crossings of
-each limit averaged, the output reaches 200 mV from the upper rail at 33.7 fF and from the lower rail
-at -33.7 fF. The channel compresses near the limits (22 mV/fF small-signal at ss_cold, 18 mV/fF on
-average up to the limit), so a static mismatch of up to 13.7 fF of either sign leaves room for
-20 fF of signal.
+1.62 V, Cp = 3 pF) ramps dC at 45 fF/ms through both swing limits and averages the crossing of
+each limit on the way out and on the way back, which read 33.7 fF and -33.7 fF. That mean does not
+give a static range. After the overdrive beyond the limit the output comes back early, so the
+return crossing lies as far out as the outward one and the low-pass lag of about 3 fF stays in the
+mean. A static mismatch of 13.7 fF beside 20 fF of signal at ss_cold and 1.62 V brings the output
+closer than 200 mV to the rail, with either sign. No static range is quoted until a run reads held
+levels without overdrive.
 
 ``make dr8`` (commit 7f15a3b, the compensator's schematic): the fast branch's leakage in track mode
 is 0.0014 of the track current at tt, 0.00011 at ss_cold and 0.026 at ff_hot, against the tenth

@@ -336,6 +336,12 @@ them. Cases DR18 to DR22 concern force feedback, which is not built yet; their t
      - A reference watchdog in the bias block clears the sequencer asynchronously.
      - Now: ref_loss testbench rows ref_loss_ready (at most five periods at every corner) and
        ref_running_ready (0 and 70 C, 1.62 and 1.98 V); the sequencer testbench's lost_run cases.
+   * - DR28
+     - make static-range averaged outward and return crossings of a ramp, which keeps the low-pass
+       lag, so the 13.7 fF static range quoted at ss_cold and 1.62 V was too large.
+     - minor
+     - Figure withdrawn.
+     - None; no held-level run yet.
 
 Review of the reference watchdog and of the correction reference's decoupling
 -----------------------------------------------------------------------------

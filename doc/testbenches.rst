@@ -314,6 +314,7 @@ the record. The measurements of carrier_on, cp_imbalance, tone, overload and sta
    * - static_range
      - The channel at ss_cold and 1.62 V, Cp = 3 pF, acq = 0. After ready dC ramps at 45 fF/ms to
        +45 fF, down to -45 fF and back to zero. dC where the output crosses each swing limit
-       (200 mV inside the rail), averaged over the crossing out and the crossing back so that the
-       low-pass lag cancels, less 20 fF of full scale.
+       (200 mV inside the rail), averaged over the crossing out and the crossing back, less 20 fF
+       of full scale. The output returns early after the overdrive, so the mean keeps the
+       low-pass lag and overstates the static range.
      - static_upper_ff, static_lower_ff

@@ -5,7 +5,7 @@ differential capacitor with a 100 kHz carrier, turns the sense charge into a vol
 against the carrier reference and delivers 10 Hz to 1 kHz at about 25 mV/fF (0.5 V at 20 fF) about
 mid-supply. The channel passes the sensor's motion down to DC, so a static offset of the sensor
 itself (a mismatch of the sense capacitors at rest, or gravity on the proof mass) reaches the output
-at full gain; the datasheet gives the largest that full scale still fits beside. Offset is removed by multiplicative feedback: a second Gilbert multiplier on the same
+at full gain and takes part of the swing that full scale needs. Offset is removed by multiplicative feedback: a second Gilbert multiplier on the same
 reference senses the unfiltered demodulator output, integrates it and feeds a correction pair below
 the forward multiplier's quad. The channel calibrates itself at every enable, with the proof mass
 parked at mid-supply, and raises `ready` within 1 ms. If the reference stops, `ready` falls within
@@ -148,6 +148,6 @@ design notes record them:
 | `make startup-mismatch` | the bias block's start-up over 30 mismatch samples at ss_cold and ff_hot |
 | `make overload` | the channel held at five times full scale for 0.2 ms, and its recovery, at each corner |
 | `make band-low` | the transistor channel's gain at 10 Hz against 100 Hz at tt |
-| `make static-range` | the largest static sense-capacitor mismatch at which full scale still fits the output swing, at ss_cold and 1.62 V |
+| `make static-range` | dC at the output's crossings of both swing limits on a ramp at ss_cold and 1.62 V, less full scale; the mean of the outward and return crossings keeps the low-pass lag, so it overstates the static range |
 | `make model-record` | the model's gain from 1 Hz to 10 kHz and linearity from -40 to +40 fF at each corner, against the transistor channel at 10, 20 and 40 fF at tt |
 | `make crossings` | block testbenches, offset and noise with its static gain at the crossings of process, supply, temperature and passives |
