@@ -229,6 +229,14 @@ pair's gate gave 71.4 degrees against the testbench's 73.6 degrees at tt.
      - Bias, multiplier and compensator, loop opened at the correction gate by a series source,
        at each static reference polarity, fast and track.
      - phase_margin_deg, hp_corner_hz, fast_tau_us
+   * - comp_track
+     - Bias, multiplier and compensator in track mode with the reference running at 100 kHz. corp
+       is held 10 mV below and then 10 mV above corn's level by a source, and the current that the
+       compensator drives into it is averaged from 2.5 to 3 ms, after the track core has settled.
+       The transconductance over the capacitance on corp (from a 100 Hz small-signal run) gives the
+       corner, positive for negative feedback. gmin and abstol are 1 fA, so that the currents
+       resolve. track_null_mv is where corp would settle, relative to corn.
+     - track_running_hz, track_gm_pa_v, into_corp_pa, track_null_mv, corp_pf
    * - buffer_loop
      - Bias and buffer into 10 kOhm and 20 pF.
      - phase_margin_deg
