@@ -1,4 +1,4 @@
-fast leak: off-state leakage of the compensator's fast branch against the track current, schematic only
+fast leak: off-state leakage of the compensator's fast branch against the track output current, schematic only
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../cells/spanull_bias.spice
@@ -46,7 +46,7 @@ foreach level 1 0
   reset
   op
   let leak = abs(@m.xcomp.xmsp2.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xcomp.xmsn2.msky130_fd_pr__nfet_01v8[id])
-  let ratio = leak/abs(@m.xcomp.xmnt4.msky130_fd_pr__nfet_01v8[id])
+  let ratio = leak/abs(@m.xcomp.xmpx8.msky130_fd_pr__pfet_01v8[id])
   echo "fast_leak_ratio = $&ratio"
 end
 .endc

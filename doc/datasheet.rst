@@ -34,7 +34,7 @@ Block diagram
    en, acq[3:0] --------/
 
 The front end, the multiplier and the compensator are drawn (about 40,500, 123,900 and
-101,400 um2, mostly MIM); the bias block and the buffer are not drawn yet:
+102,600 um2, mostly MIM); the bias block and the buffer are not drawn yet:
 
 .. image:: spanull_frontend_layout.png
    :width: 30%
@@ -145,9 +145,10 @@ carrier harmonics, and a class-AB buffer with a gain of 2.1 drives the output ab
 mid-supply.
 
 The compensator multiplies the unfiltered demodulator output by the reference a second time and
-integrates the product on a 99 pF capacitor. An imbalance ahead of the quad (front-end offset,
+integrates the product on a 101 pF capacitor. An imbalance ahead of the quad (front-end offset,
 signal-pair offset) is chopped by the quad and comes back to DC in the compensator, so the loop
-nulls it. The sensor's signal is moved back to the carrier by the second multiplication and is
+nulls it. After calibration the loop goes on nulling in track mode, with a corner near 0.4 Hz, so
+the correction does not drift while the host reads. The sensor's signal is moved back to the carrier by the second multiplication and is
 not removed, so the loop sets no lower band edge for the sensor's motion. Errors after the quad (loads,
 low-pass, buffer) are outside the loop and make up the calibrated offset.
 
@@ -460,6 +461,7 @@ name for each run (most of them before the front end was drawn). The design note
        rail; no range is quoted
      - none; ``make static-range`` overstates the range (design notes)
    * - Crossings: ss at 70 C, ff at 0 C, ff at 70 C and 1.62 V, passives against the transistors
-     - every block testbench meets its row; offset with no mismatch within 0.16 mV, noise up
-       to 6.4 aF, track corner up to 1.7 Hz, phase margins at least 59.9 deg
+     - every block testbench meets its row except the drawn front end at ss, 0 C, 1.62 V with
+       passives low (design notes); offset with no mismatch within 0.84 mV, noise up to 4.2 aF,
+       track corner 0.18 to 0.66 Hz with the reference running, phase margins at least 58.0 deg
      - ``make crossings``

@@ -447,3 +447,26 @@ Regenerative watchdog trip that left a runt
    wins; with weaker clamps (L = 1 and 2 um) the pull-down won and held ref_lost high until the
    reference returned, which in power-down would hold a current path through clamp and pull-down.
    The change was taken out, and the clear's width stays an open item (design review W2).
+
+Track loop with the reference running
+-------------------------------------
+
+Track loop regenerative with the reference running
+   The track core's quad ran on a 30 pA tail with the reference on its lower pair. The quad source
+   that the reference turns off rose by about 150 mV, and at the next edge 30 pA moved it back by
+   only about 10 mV in a half period (15 fF in the schematic, about 75 fF drawn). The quad's
+   currents hardly followed the reference, and what was left of the product was a small term whose
+   sign depended on settling. With the reference running the loop read -2.0, -2.6 and -5.8 pA/V at
+   tt, ss_cold and ff_hot, against about +560 pA/V with it held, so corp walked away from its
+   calibration after ready. comp_loop holds the reference high or low, where the tail never
+   switches, and the channel testbenches end 0.5 ms after ready, when a pA error has moved corp by
+   microvolts. The quad now runs on 6 nA with a bleed of a quarter of the tail on each source, its
+   outputs reach corp through mirrors that copy 1/256, and the comp_track testbench reads the loop
+   with the reference running (row track_running, 0.39 to 0.43 Hz).
+
+Track sink pulled by its drain voltage
+   With the 1/256 mirrors in place the extracted compensator settled corp 7.4 mV from corn at
+   ff_hot. A single sink of L = 16 um had run 5 % above its diode at tt with corp 0.46 V above ndt,
+   four units in series still ran 3 % above it at ff_hot, and the fast branch's output switches
+   leaked about 1 pA into corp. The sink is now a cascode of the same units, and in track the
+   middle of each switch stack is held at corn. The null moved to 1.6 mV at ff_hot.

@@ -304,6 +304,62 @@ ready testbench still reads 475 us: the output settles within 5 mV at 159 us ins
 the residual within 1 mV at 115 us instead of 85 us, and 0.25 mV is left at the signal input in both
 runs.
 
+Track loop with the reference running
+-------------------------------------
+
+In track mode corp is driven by the compensator's track core alone. Its quad runs on a 6 nA tail
+with the reference on the lower pair, and each quad source (cat, cbt) carries a bleed of a quarter
+of the tail, so the pair that the reference turns off keeps conducting and its source moves by only
+about 50 mV at each edge of the reference. The quad's output currents reach corp through mirrors
+that copy 1/256 of them (32 unit fingers of W = 2 um and L = 2 um against eight units in series, on
+both sides), which keeps the loop's corner below 2 Hz while the quad runs on nA. The sink into corp
+is a cascode of four units, and in track the middles of the fast branch's output switches are held
+at corn, so that neither the sink's drain voltage nor the fast branch's leakage pulls corp.
+
+The comp_track testbench holds corp 10 mV either side of corn with the reference running and reads
+the current that the compensator drives into it after 2.5 ms. comp_loop finds the same loop's
+corner with the reference held high or low. With the compensator extracted (``signoff sim
+signoff/spanull.toml comp_track`` and ``comp_loop`` at each corner, working tree of 2026-12-22):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transconductance, reference running (pA/V)
+     - Corner, reference running (Hz)
+     - Corner, reference held (Hz)
+     - Current into corp at corn (pA)
+     - corp's null from corn (mV)
+   * - tt
+     - 264.0
+     - 0.394
+     - 0.800
+     - -0.008
+     - -0.03
+   * - ss_cold
+     - 297.2
+     - 0.397
+     - 0.790
+     - +0.019
+     - +0.07
+   * - ff_hot
+     - 254.4
+     - 0.427
+     - 0.868
+     - -0.413
+     - -1.62
+
+With the reference running the loop keeps about half of the gain that it has with the reference
+held. Most of the difference is mult_chop (0.68 at tt): a correction reaches up - un as a square at
+the carrier, where the low-pass arms load the multiplier's outputs. The rest, about a quarter, is
+lost in the track core, whose tail must move cat and cbt (78 fF of wiring each in the drawing) at
+every edge of the reference. With no mismatch corp settles within 1.7 mV of corn at every corner,
+0.17 mV at the signal input (kc = 0.1), with a time constant of 0.37 to 0.40 s, so the loop holds
+the calibration after ready. The offset testbench solves the closed track loop, so the track core's
+own mismatch is part of its samples. The model's comp_track is measured with the reference held
+high (``model_static.sp``) and leaves out the track core's own loss, so the model's track loop runs
+about 1.4 times faster than the transistors' with the reference running.
+
 Reference watchdog
 ------------------
 
@@ -363,9 +419,9 @@ mean. A static mismatch of 13.7 fF beside 20 fF of signal at ss_cold and 1.62 V 
 closer than 200 mV to the rail, with either sign. No static range is quoted until a run reads held
 levels without overdrive.
 
-``make dr8`` (commit 7f15a3b, the compensator's schematic): the fast branch's leakage in track mode
-is 0.0014 of the track current at tt, 0.00011 at ss_cold and 0.026 at ff_hot, against the tenth
-that the plan allows.
+``make dr8`` (working tree of 2026-12-22, the compensator's schematic): the fast branch's leakage
+into corp in track mode is below 3e-15 of the track output current at every corner, against the
+tenth that the plan allows, because the switch next to corp sees only corp - corn.
 
 ``make dr9`` (final circuits, core extracted): 1 mV at 100 Hz at a signal-pair gate leaves 5.4 uV
 at 100 Hz at the output, 45.4 dB below the tone at the gate and 73.5 dB below what the
@@ -513,8 +569,9 @@ Crossings
 ---------
 
 ``make crossings`` runs each block testbench, the offset testbench with no mismatch and the noise
-testbench at five crossings of the ranges (final circuits, core extracted). Every figure meets its
-row at every crossing:
+testbench at five crossings of the ranges (front end and core extracted, working tree of
+2026-12-22). Every figure meets its row at every crossing except those of the front end at ss, 0 C
+and 1.62 V with resistors and capacitors low, described below:
 
 .. list-table::
    :header-rows: 1
@@ -523,14 +580,17 @@ row at every crossing:
      - Worst over the crossings
      - Where
    * - startup (bias_settle_us)
-     - 9.15 us
+     - 9.16 us
      - ss, 0 C, 1.62 V, passives low
    * - frontend_loop, frontend_cmfb (phase margin)
-     - 80.0 deg, 59.9 deg (input common-mode loop)
-     - ss 70 C; ff, 70 C, 1.62 V
-   * - comp_loop (phase margin, track corner)
-     - 83.2 deg, 1.67 Hz
-     - ff_hot at 1.62 V; ff, 0 C, 1.98 V
+     - 81.4 deg, 58.0 deg (input common-mode loop)
+     - ff, 70 C, 1.98 V, passives high; ff, 70 C, 1.62 V
+   * - comp_loop (phase margin, track corner with the reference held)
+     - 83.1 deg, 1.24 Hz
+     - ff, 70 C, 1.62 V; ff, 0 C, 1.98 V
+   * - comp_track (track corner with the reference running)
+     - 0.18 to 0.66 Hz, corp's null within 2.7 mV of corn
+     - ss, 70 C, 1.62 V and ff, 0 C, 1.98 V
    * - buffer_loop (phase margin)
      - 67.4 deg
      - ss, 0 C, 1.62 V, passives low
@@ -538,19 +598,28 @@ row at every crossing:
      - 39.2 mV, 9.2 mV
      - ss 70 C; ff, 70 C, 1.62 V
    * - offset with no mismatch
-     - -0.16 mV
-     - ff, 70 C, 1.62 V
+     - 0.84 mV
+     - ss, 0 C, 1.62 V, passives low
    * - noise
-     - 6.42 aF
+     - 4.19 aF
      - ff, 70 C, 1.98 V, passives high
 
 The crossings are ss at 70 C and 1.62 V, ff at 0 C and 1.98 V, ff at 70 C and 1.62 V, ss at 0 C and
 1.62 V with resistors and capacitors low, and ff at 70 C and 1.98 V with them high. At 1.98 V the
-swing testbench reads 90 to 176 mV of headroom (the row is set at 1.62 V). The first run found no
-operating point for the offset testbench at ss with low passives (see the design failures); the
-figures above are from the run after the fix. A hand run of the bias block alone at ff, 70 C and
-1.62 V had earlier found the core off in its operating point; the startup testbench there starts in
-8.4 us.
+swing testbench reads 90 to 176 mV of headroom (the row is set at 1.62 V).
+
+At ss, 0 C and 1.62 V with resistors and capacitors low the drawn front end does not work as its
+schematic does. The operating point of frontend_loop needed source stepping there, and at it the
+charge amplifier's loop gain at 100 kHz is 3.2 at Cp = 0 (17 to 19 at the other crossings), the
+crossover 0.33 MHz and the electrodes' carrier swing 139 mV. frontend_cmfb's input common-mode loop
+has no crossover at Cp = 3 pF, so its measure fails and the run is void. The same frontend_loop deck
+with the front end from its schematic reads a loop gain of 136 and a swing of 4.7 mV (a hand run of
+the crossing's deck with the schematic in place of the extraction). The cause was not found, and
+the case stands open in ``signoff/pending``. The earlier crossings, with the front end from its
+schematic, found no operating point for the offset testbench at this crossing (see the design
+failures) and, after the fix, met every row. A hand run of the bias block alone at ff, 70 C and
+1.62 V had earlier found the core off in its operating point; the startup testbench there starts
+in 8.4 us.
 
 Real-number model
 -----------------
@@ -701,7 +770,7 @@ out, while an imbalance at the signal input, chopped by the quad, reaches it at 
 testbench searches down to 0.01 Hz, one 100 s period of the model, with a 5 us step against a
 100 Hz reference at the same step (about 35 s of Verilator). The model's gain at 0.01 Hz lies
 0.0087, 0.0134 and 0.0054 dB above its gain at 100 Hz, so band_low_hz prints 0.01 Hz as the bound
-on the edge that it is. The track corner of the comp_loop testbench (0.77 to 0.94 Hz) is the loop's
+on the edge that it is. The track corner (0.39 to 0.43 Hz with the reference running) is the loop's
 corner for offsets, not for the signal.
 
 ``make band-low`` backs the lower end with the transistors. One channel run at tt moves the sensor
@@ -925,14 +994,16 @@ Drawn core
        and low-pass arms as two, each pair interdigitated with dummies; 72 MIM plates in eight
        columns of opposite orientation, ABBAABBA
    * - spanull_compensator
-     - 93,868
-     - 60 devices, 12 ports
-     - fast and track quads each a 2 x 4 common-centroid array with dummies; 55 + 1 MIM plates with
-       their bottom plates on vdd
+     - 102,591
+     - 81 devices, 12 ports
+     - fast and track quads each a 2 x 4 common-centroid array with dummies; track output mirrors of
+       32 unit fingers against eight units in series on each side; 56 + 7 MIM plates with their
+       bottom plates on vdd
 
-The areas and device counts come from ``signoff run -j 2`` of each cell's configuration on the
-working tree of 2026-12-21. netgen's report lists 42 and 72 devices, which include one device for
-each port. The schematic's 28 and 60 devices are matched after parallel devices (the fingers of a
+The areas and device counts come from signoff runs of each cell's configuration, the multiplier's
+on the working tree of 2026-12-21 and the compensator's on that of 2026-12-22. netgen's report
+lists 42 and 93 devices, which include one device for each port. The schematic's 28 and 81 devices
+are matched after parallel devices (the fingers of a
 transistor, the plates of a MIM array) and series resistors (the segments of a load or an arm) are
 merged and shorted dummies dropped.
 
@@ -1034,6 +1105,11 @@ Total capacitance of each node (fF):
      - cat, cbt
      - 61.8, 57.6
      - 73.9, 72.5
+
+The track core was redrawn later (section Track loop with the reference running): with its larger
+output diodes xt and yt now carry 186.0 and 180.6 fF, and with a grounded track between them cat
+and cbt carry 78.6 and 77.2 fF, of which 0.72 fF couples one to the other (27.5 fF before), in the
+same listing on the working tree of 2026-12-22.
 
 The shields add 5 to 40 fF to vss at each shielded node. What couples to vss now reaches corp
 through 0.19 % of the integrator's capacitance (192 fF of 104 pF) instead of 0.86 %. The largest difference of one reference or logic net's coupling

@@ -342,6 +342,12 @@ them. Cases DR18 to DR22 concern force feedback, which is not built yet; their t
      - minor
      - Figure withdrawn.
      - None; no held-level run yet.
+   * - DR29
+     - The track loop was read only with the reference held. Running, the 30 pA quad could not swing
+       its sources, and the loop turned regenerative (-2 to -6 pA/V).
+     - serious
+     - 6 nA quad with bleeds, 1/256 outputs.
+     - Now: comp_track, row track_running.
 
 Review of the reference watchdog and of the correction reference's decoupling
 -----------------------------------------------------------------------------

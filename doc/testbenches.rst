@@ -312,7 +312,7 @@ the record. The measurements of carrier_on, cp_imbalance, tone, overload and sta
      - tone_out_uv
    * - fast_leak
      - The compensation-loop circuit in track mode on the schematic. The fast branch's off-state
-       current over the track current at each reference polarity.
+       current into corp over the track output current at each reference polarity.
      - fast_leak_ratio
    * - overload
      - The channel (acq = 0) with dC held at 100 fF, five times full scale, from 0.5 to 0.7 ms. The

@@ -42,7 +42,7 @@ proc place {name x y} {
 # Connect terminals {net x y along} to the rail at rail_y, or to the band's tracks beyond it. A
 # vss track is a shield that runs as far as every other track of its band.
 proc band {direction rail_y rail tracks terminals} {
-    global track_pitch wires
+    global track_pitch wires straps
     set sign [expr {$direction eq "down" ? -1 : 1}]
     set index 0
     set shields {}
@@ -57,6 +57,7 @@ proc band {direction rail_y rail tracks terminals} {
     }
     foreach terminal $terminals {
         lassign $terminal net x y along
+        if {$net in $straps} continue
         via1 $x $y $along
         if {$net eq $rail} {
             rect m2 [expr {$x - 0.14}] $y [expr {$x + 0.14}] $rail_y
@@ -89,7 +90,7 @@ proc band {direction rail_y rail tracks terminals} {
 # A row of devices {kind w l nf drain gate source} with their cells side by side. A down row has
 # its rail on the lower guard ring and its gates contacted below, an up row the reverse.
 proc row {direction rail_y rail tracks devices} {
-    global half wires row_right ring_inset contact_from_gate
+    global half wires row_right ring_inset contact_from_gate straps
     set sign [expr {$direction eq "down" ? -1 : 1}]
     set x 0.0
     set far $rail_y
@@ -107,29 +108,46 @@ proc row {direction rail_y rail tracks devices} {
 
         set poly_contact [expr {[string match p* $kind] ? 0.32 : 0.275}]
         set gate_y [expr {$centre_y + $sign * ($w / 2.0 + $poly_contact)}]
-        if {$nf == 2} {
-            set pitch [expr {$l + 2 * $contact_from_gate}]
-            lappend terminals [list $drain [expr {$centre_x - $pitch}] $centre_y y] \
-                [list $drain [expr {$centre_x + $pitch}] $centre_y y] [list $source $centre_x $centre_y y]
-            rect m1 [expr {$centre_x - $pitch / 2}] [expr {$gate_y - 0.115}] \
-                [expr {$centre_x + $pitch / 2}] [expr {$gate_y + 0.115}]
-            lappend terminals [list $gate [expr {$centre_x - $pitch / 2}] $gate_y x]
-            continue
+        set pitch [expr {$l + 2 * $contact_from_gate}]
+        for {set strip 0} {$strip <= $nf} {incr strip} {
+            set net [expr {$strip % 2 ? $source : $drain}]
+            lappend terminals [list $net [expr {$centre_x + ($strip - $nf / 2.0) * $pitch}] $centre_y y]
         }
-        set drain_x [expr {$centre_x - $l / 2.0 - $contact_from_gate}]
-        set source_x [expr {$centre_x + $l / 2.0 + $contact_from_gate}]
-        lappend terminals [list $drain $drain_x $centre_y y] [list $source $source_x $centre_y y]
+        set first [expr {$centre_x - ($nf - 1) / 2.0 * $pitch}]
+        set last [expr {$centre_x + ($nf - 1) / 2.0 * $pitch}]
         if {$l >= 0.6} {
-            lappend terminals [list $gate $centre_x $gate_y x]
+            if {$nf > 1} {
+                rect m1 $first [expr {$gate_y - 0.115}] $last [expr {$gate_y + 0.115}]
+            }
+            lappend terminals [list $gate $first $gate_y x]
         } else {
             # Short gates leave sideways past the drain to keep the drops apart. The unused
             # contact gets the same metal, or it stays under the metal1 minimum area.
-            set gate_x [expr {$drain_x - 0.45}]
+            set gate_x [expr {$first - $pitch / 2.0 - 0.45}]
             set unused_y [expr {2 * $centre_y - $gate_y}]
             rect m1 $gate_x [expr {$gate_y - 0.115}] $centre_x [expr {$gate_y + 0.115}]
             rect m1 $gate_x [expr {$unused_y - 0.115}] $centre_x [expr {$unused_y + 0.115}]
             lappend terminals [list $gate $gate_x $gate_y x]
         }
+    }
+
+    # series nodes join their two neighbouring strips directly on metal2
+    foreach net $straps {
+        set points [lmap terminal $terminals {
+            lassign $terminal other strip_x strip_y
+            if {$other ne $net} continue
+            list $strip_x $strip_y
+        }]
+        if {[llength $points] == 0} continue
+        if {[llength $points] != 2} {
+            error "series node $net has [llength $points] strips"
+        }
+        lassign [lsort -real -index 0 $points] left right
+        lassign $left x0 strap_y
+        set x1 [lindex $right 0]
+        via1 $x0 $strap_y
+        via1 $x1 $strap_y
+        rect m2 $x0 [expr {$strap_y - 0.14}] $x1 [expr {$strap_y + 0.14}]
     }
     set row_right [expr {max($row_right, $x)}]
     lappend wires [list rail $rail $rail_y 0.2]
@@ -144,15 +162,13 @@ proc depth {tracks} {
 
 set wires {}
 set row_right 0.0
+set straps {nd1 nd2 no1 no2 no3 px1 px2 px3 px4 px5 px6 px7 py1 py2 py3 py4 py5 py6 py7}
 
-# bias, tails and switches
-set tracks {tt1 tt2 tt3 tn tailt enb bn vss corn vss fm fs fast tailf}
+# bias, tails, switches and the track output sink
+set tracks {tn tailt enb bn vss corn vss fm fs fast tailf vss ndl ndt corp}
 set y [expr {5.0 + [depth $tracks] + 1.5}]
 set y [row down $y vss $tracks {
-    {nfet_01v8 0.42 10 1 tt1 tn vss}
-    {nfet_01v8 0.42 10 1 tt2 tn tt1}
-    {nfet_01v8 0.42 10 1 tt3 tn tt2}
-    {nfet_01v8 0.42 10 1 tailt tn tt3}
+    {nfet_01v8 6 2 2 tailt tn vss}
     {nfet_01v8 22 2 1 tn tn vss}
     {nfet_01v8 0.42 0.5 1 tn enb vss}
     {nfet_01v8 0.42 0.5 1 bn enb vss}
@@ -161,33 +177,43 @@ set y [row down $y vss $tracks {
     {nfet_01v8 2 2 2 fm bn vss}
     {nfet_01v8 2 4 1 fs fast fm}
     {nfet_01v8 2 4 1 tailf fast fs}
+    {nfet_01v8 2 4 1 ndt ndt ndl}
+    {nfet_01v8 2 4 1 ndl ndl nd2}
+    {nfet_01v8 2 4 1 nd2 ndl nd1}
+    {nfet_01v8 2 4 1 nd1 ndl vss}
+    {nfet_01v8 2 4 1 corp ndt no3}
+    {nfet_01v8 2 4 1 no3 ndl no2}
+    {nfet_01v8 2 4 1 no2 ndl no1}
+    {nfet_01v8 2 4 1 no1 ndl vss}
 }]
 
-# inverters, reference pairs, output mirrors and zero switch; the switch ends the row, so no
-# gate contact of a logic net sits beside corn
-set tracks {vss cat cbt vss caf cbf vss refp refn vss tailt tailf ndf nof nsw ndt vss corp vss corn vss
+# inverters, reference pairs with their bleeds, fast output mirror and switches, and the zero
+# switch at the row's end
+set tracks {vss cat vss cbt vss caf cbf vss refp refn vss tailt tn tailf ndf nof nsw psw vss corp vss corn vss
     fast zero enb bias_en fastb}
 set y [expr {$y + 1.0 + [depth $tracks] + 1.0}]
 set y [row down $y vss $tracks {
     {nfet_01v8 0.42 0.15 1 enb bias_en vss}
     {nfet_01v8 0.42 0.15 1 fastb fast vss}
+    {nfet_01v8 3 2 1 cat tn vss}
     {nfet_01v8 0.42 4 1 cat refp tailt}
     {nfet_01v8 0.42 4 1 cbt refn tailt}
+    {nfet_01v8 3 2 1 cbt tn vss}
     {nfet_01v8 1 1 1 caf refp tailf}
     {nfet_01v8 1 1 1 cbf refn tailf}
     {nfet_01v8 4 8 1 ndf ndf vss}
     {nfet_01v8 4 8 1 nof ndf vss}
     {nfet_01v8 0.42 1 1 nsw fast nof}
     {nfet_01v8 0.42 1 1 corp fast nsw}
-    {nfet_01v8 2 4 1 ndt ndt vss}
-    {nfet_01v8 2 4 1 corp ndt vss}
+    {nfet_01v8 0.42 1 1 nsw fastb corn}
+    {nfet_01v8 0.42 1 1 psw fastb corn}
     {nfet_01v8 1 1 1 corp zero corn}
 }]
 
 # Quads. Each device is split into two halves placed point-symmetric about the centre of its
 # own array, with shorted devices at the row ends. The lower row is contacted below and the
 # upper row above, so the two rows sit guard ring to guard ring.
-set quad_tracks {vss up un vss xf yf vss xt yt vss sa1 sb1 vss sa2 sb2 vss cat cbt vss}
+set quad_tracks {vss up un vss xf yf vss xt yt vss sa1 sb1 vss sa2 sb2 vss cat vss cbt vss}
 set fast_dummy {nfet_01v8_lvt 5 1 1 vss vss vss}
 set fast_a1 {nfet_01v8_lvt 5 1 1 yf up sa1}
 set fast_a2 {nfet_01v8_lvt 5 1 1 xf un sa2}
@@ -226,28 +252,58 @@ set y [row down $y vdd $tracks {
     {pfet_01v8_lvt 5 0.5 1 corn corn cr}
 }]
 
-# pmos loads and output switches
-set tracks {vss xf yf vss pof ndf ndt vss xt yt vss psw fastb vss corp vss}
+# fast pmos loads and output switches
+set tracks {vss xf yf vss pof ndf vss psw fastb vss corp vss}
 set y [expr {$y + 1.0 + [depth $tracks] + 1.0}]
-set pmos_top [row down $y vdd $tracks {
+set y [row down $y vdd $tracks {
     {pfet_01v8_lvt 8 8 1 xf xf vdd}
     {pfet_01v8_lvt 8 8 1 pof xf vdd}
     {pfet_01v8_lvt 8 8 1 yf yf vdd}
     {pfet_01v8_lvt 8 8 1 ndf yf vdd}
     {pfet_01v8 0.42 1 1 psw fastb pof}
     {pfet_01v8 0.42 1 1 corp fastb psw}
-    {pfet_01v8 4 4 1 xt xt vdd}
-    {pfet_01v8 4 4 1 corp xt vdd}
-    {pfet_01v8 4 4 1 yt yt vdd}
-    {pfet_01v8 4 4 1 ndt yt vdd}
+}]
+
+# track output, eight units in series on each side, drawn corp end first
+set tracks {vss xt vss yt vss corp vss ndt vss}
+set y [expr {$y + 1.0 + [depth $tracks] + 1.0}]
+set y [row down $y vdd $tracks {
+    {pfet_01v8 2 2 1 corp xt px7}
+    {pfet_01v8 2 2 1 px7 xt px6}
+    {pfet_01v8 2 2 1 px6 xt px5}
+    {pfet_01v8 2 2 1 px5 xt px4}
+    {pfet_01v8 2 2 1 px4 xt px3}
+    {pfet_01v8 2 2 1 px3 xt px2}
+    {pfet_01v8 2 2 1 px2 xt px1}
+    {pfet_01v8 2 2 1 px1 xt vdd}
+    {pfet_01v8 2 2 1 ndt yt py7}
+    {pfet_01v8 2 2 1 py7 yt py6}
+    {pfet_01v8 2 2 1 py6 yt py5}
+    {pfet_01v8 2 2 1 py5 yt py4}
+    {pfet_01v8 2 2 1 py4 yt py3}
+    {pfet_01v8 2 2 1 py3 yt py2}
+    {pfet_01v8 2 2 1 py2 yt py1}
+    {pfet_01v8 2 2 1 py1 yt vdd}
+}]
+
+# track output diodes of 32 unit fingers
+set tracks {vss xt vss}
+set y [expr {$y + 1.0 + [depth $tracks] + 1.0}]
+set y [row down $y vdd $tracks {
+    {pfet_01v8 2 2 32 xt xt vdd}
+}]
+set tracks {vss yt vss}
+set y [expr {$y + 1.0 + [depth $tracks] + 1.0}]
+set pmos_top [row down $y vdd $tracks {
+    {pfet_01v8 2 2 32 yt yt vdd}
 }]
 rect nwell 0 $pmos_bottom $row_right $pmos_top
 
 # spines, one vertical metal2 line for each net that leaves its band, with a grounded shield
 # between the pairs
 set spines {vss vdd bias_en enb fast fastb zero ib_comp bn tn tailf tailt shield refp refn shield
-    caf cbf shield cat cbt shield sa1 sb1 shield sa2 sb2 shield up un shield xf yf shield xt yt shield
-    ndf ndt cr shield corn shield corp}
+    caf cbf shield cat shield cbt shield sa1 sb1 shield sa2 sb2 shield up un shield xf yf shield xt yt shield
+    ndf ndt psw cr shield corn shield corp}
 set x [expr {$row_right + 2.0}]
 set shields {}
 foreach net $spines {

@@ -327,7 +327,7 @@ proc fast_leak {} {
     dict for {name corner} $cases {
         set values [figures [file join $base $name]]
         if {[dict exists $values error] || ![dict exists $values fast_leak_ratio]} { error "fast_leak printed no figure at $name" }
-        lappend lines "$name: fast branch leakage over track current, reference high and low: [join [dict get $values fast_leak_ratio] {, }]"
+        lappend lines "$name: fast branch leakage over the track output current, reference high and low: [join [dict get $values fast_leak_ratio] {, }]"
     }
     record fast_leak $lines
 }
@@ -341,7 +341,7 @@ proc crossings {} {
         ff_hot_low [corner ff 1.62 70 low low] \
         ss_passives_low [corner ss 1.62 0 low low] \
         ff_passives_high [corner ff 1.98 70 high high]]
-    set benches {startup frontend_loop frontend_cmfb comp_loop buffer_loop swing offset noise}
+    set benches {startup frontend_loop frontend_cmfb comp_loop comp_track buffer_loop swing offset noise}
     set runs {}
     dict for {name corner} $cases {
         foreach bench $benches {

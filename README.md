@@ -37,7 +37,7 @@ corner, and the sequencer goes through the stock OpenROAD flow from `flow/`. The
 [doc/datasheet.rst](doc/datasheet.rst); the design notes, testbenches, design review and design
 failures are beside it in `doc/`.
 
-| `spanull_multiplier` (123,900 um2) | `spanull_compensator` (101,400 um2) | `spanull_frontend` (40,500 um2) |
+| `spanull_multiplier` (123,900 um2) | `spanull_compensator` (102,600 um2) | `spanull_frontend` (40,500 um2) |
 |---|---|---|
 | ![Multiplier layout](doc/spanull_multiplier_layout.png) | ![Compensator layout](doc/spanull_compensator_layout.png) | ![Front-end layout](doc/spanull_frontend_layout.png) |
 
