@@ -77,7 +77,7 @@ set wanted {
                       drag_zero_slew drag_free_slew drag_corn_early_v drag_corn_late_v
                       off_early_v off_middle_v off_late_v}
     model_multiplier {mult_small_v mult_large_v}
-    model_chop       {mult_chop_v}
+    model_chop       {mult_chop_v comp_null_v}
     model_channel    {channel_carrier_at_us channel_peak_at_us}
     model_acquire    {acquire_start_at_us acquire_step_at_us acquire_stop_at_us acquire_step_v}
 }
@@ -144,7 +144,7 @@ if {[catch {
         [dict get $measured drag_zero_slew] [dict get $measured drag_free_slew] \
         [dict get $measured drag_corn_early_v] [dict get $measured drag_corn_late_v] 10e-6] comp_share corn_tau
     lassign [parameters::drift_fit [dict get $measured off_early_v] [dict get $measured off_middle_v] \
-        [dict get $measured off_late_v] 40e-6 4e-6] off_start off_level off_tau
+        [dict get $measured off_late_v] 26e-6 4e-6] off_start off_level off_tau
     # corp above corn's rest acts as corp - corn once corn returns, which counts against corr_v
     # where the correction's effect at the signal input is positive
     set off_sign [expr {$kc_signed > 0 ? -1.0 : 1.0}]
@@ -157,6 +157,7 @@ set settings [dict create vdd $vdd mult_a $mult_a mult_vs $mult_vs mult_chop $mu
 foreach name {fe_gain fe_hp_hz lp_hz buf_gain kc comp_fast comp_track buf_low buf_high} {
     dict set settings $name [dict get $measured $name]
 }
+dict set settings comp_null [dict get $measured comp_null_v]
 
 # Band: fundamentals relative to 100 Hz, each frequency run once. The lower edge is searched with a
 # 5 us step, one per half-period of the reference, against a 100 Hz reference at the same step;

@@ -26,17 +26,26 @@ cl out 0 20p
 xpos vdd refclk bias_en fast zero midbench upp unp refp refn model_chop_chain imbalance=2m
 xneg vdd refclk bias_en fast zero midbench upn unn refpn refnn model_chop_chain imbalance=-2m
 
+* A third chain closes the fast loop with no imbalance; where it settles is the compensator's own
+* null, the demodulated up - un that its fast core leaves.
+vfastnull fastnull 0 {vdd}
+vzeronull zeronull 0 0
+xnull vdd refclk bias_en fastnull zeronull midbench upz unz refpz refnz model_chop_chain imbalance=0
+
 * half the difference of the two chains, demodulated by the reference as the compensator's quads see it
 bdem dem 0 v = (v(upp) - v(unp) - v(upn) + v(unn)) / 2 * (v(refp) > v(refn) ? 1 : -1)
+bnull null 0 v = (v(upz) - v(unz)) * (v(refpz) > v(refnz) ? 1 : -1)
 
 * The operating point holds the reference high and charges the low-pass to the imbalance. Its
 * decay leaves the mean over 150 to 200 us 0.1 % below that over 200 to 300 us at tt.
-.save v(dem)
+.save v(dem) v(null)
 .tran 0.05u 200u 0 0.05u
 .control
 set num_threads=1
 run
 meas tran chop_v avg v(dem) from=150u to=200u
 echo "mult_chop_v = $&chop_v"
+meas tran null_v avg v(null) from=150u to=200u
+echo "comp_null_v = $&null_v"
 .endc
 .end

@@ -95,10 +95,12 @@ echo "drag_free_slew = $&freeslew"
 echo "drag_corn_early_v = $&cornearlyv"
 echo "drag_corn_late_v = $&cornlatev"
 
-* corp in power-down at 5, 45 and 85 us, from corn's rest with the bias on
+* corp in power-down at 5, 31 and 57 us, from corn's rest with the bias on. The drift is not
+* first-order, so the fit spans the first 60 us, with its middle sample about where a channel's
+* bias comes on after zero has risen.
 meas tran offearly find v(corpo) at=5u
-meas tran offmiddle find v(corpo) at=45u
-meas tran offlate find v(corpo) at=85u
+meas tran offmiddle find v(corpo) at=31u
+meas tran offlate find v(corpo) at=57u
 let offearlyv = offearly - cornrest
 let offmiddlev = offmiddle - cornrest
 let offlatev = offlate - cornrest

@@ -470,3 +470,17 @@ Track sink pulled by its drain voltage
    four units in series still ran 3 % above it at ff_hot, and the fast branch's output switches
    leaked about 1 pA into corp. The sink is now a cascode of the same units, and in track the
    middle of each switch stack is held at corn. The null moved to 1.6 mV at ff_hot.
+
+Model acquisition at ff_hot after the track core
+   With the new track core the model's acquisition at ff_hot read 40 us against the transistors'
+   60 us (33 %, row model_acquisition). The holds on the fast switches, which are on in
+   power-down, left corp 25 mV above corn's rest when the bias came on instead of 40 mV below it,
+   so the transistors' overshoot after zero falls shrank from -3.0 to -1.5 mV, while the model's
+   shrank below the 1 mV of the measure. Two terms were missing from the model. The power-down
+   drift is not first-order, and its fit over 85 us put the model's start 30 mV away from the
+   transistors'. The fast loop settles where its own demodulated up - un is -2 mV, not zero,
+   which leaves about -0.24 mV at the signal input and deepens the overshoot. The drift is now
+   fitted over the first 60 us, and the model carries the fast loop's null (comp_null, from a
+   third chain of the chop deck). With both the model reads the transistors' time at every
+   corner. Holding the switch middles only with the bias on moved the transistors back to 70 us,
+   and the model without its two new terms still read 50 us (29 %).

@@ -6,7 +6,7 @@ namespace eval model {
     # the model's own parameter defaults, as in spanull_channel_model
     variable defaults {
         vdd 1.8 fe_gain 1.54e-3 fe_hp_hz 0.2 mult_a 0.6 mult_vs 0.07 mult_chop 0.7 lp_hz 2400.0 kc 0.1
-        comp_fast 5.0e4 comp_track 5.0 comp_range 0.25 corr_limit 0.6 comp_share 0.89 corn_tau 9.0e-6
+        comp_fast 5.0e4 comp_track 5.0 comp_null 0.0 comp_range 0.25 corr_limit 0.6 comp_share 0.89 corn_tau 9.0e-6
         off_start 0.0 off_level 0.0 off_tau 8.0e-5 loop_sign -1.0
         buf_gain 2.1 buf_low 0.02 buf_high 1.78 dt_ns 250.0
     }

@@ -11,6 +11,7 @@ module spanull_channel_model #(
   parameter real kc         = 0.1,     // correction at the signal input per volt of corp - corn, V/V
   parameter real comp_fast  = 5.0e4,   // d(corp - corn)/dt per volt of demodulated up - un, fast mode, 1/s
   parameter real comp_track = 5.0,     // the same in track mode, 1/s
+  parameter real comp_null  = 0.0,     // demodulated up - un at which the fast loop settles, V
   parameter real comp_range = 0.25,    // compensator input: rate * comp_range * tanh(x / comp_range)
   parameter real corr_limit = 0.6,     // |corp - corn| limit, V
   parameter real comp_share = 0.89,    // integrator capacitance over that of corp and corn together
@@ -49,6 +50,7 @@ module spanull_channel_model #(
   real kc_now         = kc;
   real comp_fast_now  = comp_fast;
   real comp_track_now = comp_track;
+  real comp_null_now  = comp_null;
   real comp_range_now = comp_range;
   real corr_limit_now = corr_limit;
   real comp_share_now = comp_share;
@@ -136,8 +138,10 @@ module spanull_channel_model #(
       // off_level, and with the bias on the integrator moves both while corn's generator bleeds
       // the move away. Once zero falls corn returns to its rest and corp keeps the move, which
       // adds to the correction.
-      drive = -loop_sign_now * dt * (fast === 1'b1 ? comp_fast_now : comp_track_now)
-              * comp_range_now * $tanh(up_un * reference / comp_range_now);
+      drive = fast === 1'b1
+              ? -loop_sign_now * dt * comp_fast_now * comp_range_now
+                * $tanh((up_un * reference - comp_null_now) / comp_range_now)
+              : -loop_sign_now * dt * comp_track_now * comp_range_now * $tanh(up_un * reference / comp_range_now);
       if (zero !== 1'b0) begin
         corr_v = 0.0;
         if (bias_en === 1'b1)

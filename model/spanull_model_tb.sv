@@ -65,6 +65,7 @@ module spanull_model_tb;
     channel.comp_fast_now  = required("comp_fast");
     channel.comp_track_now = required("comp_track");
     channel.comp_range_now = required("comp_range");
+    channel.comp_null_now  = required("comp_null");
     channel.corr_limit_now = required("corr_limit");
     channel.comp_share_now = required("comp_share");
     channel.corn_tau_now   = required("corn_tau");

@@ -313,7 +313,8 @@ if {[catch {model::build [file join $work default]} reason]} {
     # zero, and up - un is mult_chop of it plus the rest of the low-pass. Zero is high from time
     # zero, and until bias_en rises at 30 us the move that corp and corn share drifts from
     # off_start toward off_level. Fast mode then moves both by comp_share of the integrator's
-    # drive while corn bleeds the move away over corn_tau / (1 - comp_share). Once zero falls two
+    # drive, which runs on up - un less comp_null, while corn bleeds the move away over
+    # corn_tau / (1 - comp_share). Once zero falls two
     # periods later, corn's return over corn_tau adds the move to the correction. Each reference
     # period's mean is taken from the same Euler steps. Returns the time to 1 mV from bias_en.
     proc hand_acquisition {params} {
@@ -341,7 +342,7 @@ if {[catch {model::build [file join $work default]} reason]} {
             set source [expr {$mult_a * tanh($vin / $mult_vs) * $reference}]
             set lowpass [expr {$lowpass + $step * 2.0 * $pi * $lp_hz * ($source - $lowpass)}]
             set u [expr {$mult_chop * $source + (1.0 - $mult_chop) * $lowpass}]
-            set drive [expr {$step * $rate * tanh($u * $reference / $comp_range)}]
+            set drive [expr {$step * $rate * tanh(($u * $reference - $comp_null) / $comp_range)}]
             if {$n >= 5000} {
                 set corr [expr {$corr + $drive + $step * $shared / $corn_tau}]
                 set shared [expr {$shared - $step * $shared / $corn_tau}]
@@ -356,6 +357,7 @@ if {[catch {model::build [file join $work default]} reason]} {
     foreach {label params} {
         "default parameters" {}
         "corp drifting in power-down" {off_start -0.05 off_level -0.3 off_tau 60e-6}
+        "fast loop settling 2 mV off zero" {comp_null -0.002}
     } {
         case "acquisition: 20 mV at the signal input, $label, read by the settling measure" {
             set trace [file join $dir acquire.txt]

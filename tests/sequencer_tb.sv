@@ -101,6 +101,7 @@ module sequencer_tb;
     channel.comp_fast_now  = parameter_value("comp_fast");
     channel.comp_track_now = parameter_value("comp_track");
     channel.comp_range_now = parameter_value("comp_range");
+    channel.comp_null_now  = parameter_value("comp_null");
     channel.corr_limit_now = parameter_value("corr_limit");
     channel.comp_share_now = parameter_value("comp_share");
     channel.corn_tau_now   = parameter_value("corn_tau");

@@ -11,6 +11,7 @@ set model_parameters {
     kc 0.101234
     comp_fast 0
     comp_track 0
+    comp_null 0.0
     comp_range 0.30397
     corr_limit 0.708843
     comp_share 0.888

@@ -9,6 +9,7 @@ set model_parameters {
     kc 0.101234
     comp_fast 55813
     comp_track 4.06345
+    comp_null 0.0
     comp_range 0.30397
     corr_limit 0.708843
     loop_sign -1

@@ -9,6 +9,7 @@ set model_parameters {
     lp_hz 2229.7
     comp_fast 55813
     comp_track 4.06345
+    comp_null 0.0
     comp_range 0.30397
     corr_limit 0.708843
     comp_share 0.888
