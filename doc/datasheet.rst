@@ -315,26 +315,26 @@ run measured at each corner.
      - model
    * - Model against transistors, demodulated gain at 100 Hz
      -
-     - 0.002
-     - 0.009
+     - 0.001
+     - 0.011
      - dB
      - model and extracted blocks
    * - Model against transistors, time to a residual within 1 mV at the signal input
      -
-     - 20
-     - 20
+     - 0
+     - 0
      - %
      - model and extracted blocks
    * - Output offset after calibration, mean plus and minus three sigma of 30 samples
-     - -14.3
+     - -13.6
      -
-     - 14.4
+     - 14.1
      - mV
      - extracted blocks
    * - Imbalance left at the signal input after calibration (+20 mV injected, -20 mV on refp)
-     - -0.29
+     - -0.28
      -
-     - 0.05
+     - 0.06
      - mV
      - extracted blocks
    * - Enable to ready, acq = 3, output within 5 mV of final
@@ -373,10 +373,11 @@ run measured at each corner.
      - 0.074
      - uA
      - extracted blocks
-   * - Offset loop high-pass corner in track mode (acts on offsets, not on the signal)
-     - 0.76
-     -
-     - 0.94
+   * - Offset loop high-pass corner in track mode, reference running (acts on offsets, not on the
+       signal)
+     - 0.39
+     - 0.39
+     - 0.43
      - Hz
      - extracted blocks
    * - Bias start-up, enable to within 5 % of final
@@ -392,8 +393,10 @@ run measured at each corner.
      - deg
      - extracted blocks
 
-The table comes from ``make test`` at commit 861f96d (2026-12-21 16:08 UTC), in which every
-configuration ended SIGNOFF PASS; the run of commit e3a7dec gave the same figures. Typical is tt; min and max are taken over the three corners and,
+The table comes from ``make test`` at commit ecb1a2d (2026-12-22 03:04 UTC), in which every
+configuration ended SIGNOFF PASS. The track corner is read with the reference running (comp_track
+testbench); with the reference held, the same loop's small-signal corner reads 0.79 to 0.87 Hz
+(comp_loop). Typical is tt; min and max are taken over the three corners and,
 for the offset, over the 30 mismatch samples at each (mean less and plus three sigma). The ready
 figure after a stopped reference also covers 0 and 70 C at 1.62 and 1.98 V in the range quoted in
 the start-up sequence. The noise is an estimate from .noise, because ngspice has no periodic noise

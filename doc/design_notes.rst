@@ -287,7 +287,8 @@ code keeps between that point and the end of fast mode at ss_cold:
 The table above is from the circuits before the correction reference ``corn`` was decoupled
 (see Noise). In the sign-off run of commit bfbbb86 the ready testbench at acq = 3 read
 residual_settled_us of 65 us at tt, 115 us at ss_cold and 85 us at ff_hot; in the sign-off run of
-commit e3a7dec (the README's table), with 12.6 pF on corn, it reads 75, 135 and 95 us. Fast mode ends
+commit e3a7dec, with 12.6 pF on corn, it read 75, 135 and 95 us, and in that of commit ecb1a2d (the
+README's table), with the track core of the section below, it reads 95, 135 and 85 us. Fast mode ends
 at times set by the sequencer alone, so the margin at ss_cold is now 50 us for acq = 0 (70 us before)
 and grows by 40 us a code. The acquisition count N = 16 + 4 acq was chosen so that every code keeps
 at least two fast time constants (about 55 us) at ss_cold; acq = 0 no longer does, which is design
@@ -318,8 +319,8 @@ at corn, so that neither the sink's drain voltage nor the fast branch's leakage 
 
 The comp_track testbench holds corp 10 mV either side of corn with the reference running and reads
 the current that the compensator drives into it after 2.5 ms. comp_loop finds the same loop's
-corner with the reference held high or low. With the compensator extracted (``signoff sim
-signoff/spanull.toml comp_track`` and ``comp_loop`` at each corner, working tree of 2026-12-22):
+corner with the reference held high or low. With the compensator extracted, in the sign-off run of
+commit ecb1a2d:
 
 .. list-table::
    :header-rows: 1
@@ -627,8 +628,8 @@ Real-number model
 The model (``model/spanull_channel_model.sv``) steps the channel every 500 ns: the front end's
 charge gain on the carrier with its DC high-pass, the multiplier as mult_a tanh(vin / mult_vs)
 times the sign of the reference, the first-order low-pass, the compensator integrating up - un
-times the reference at its fast or track rate through comp_range tanh(x / comp_range) into a
-correction limited to corr_limit, and the buffer's gain and output limits. up and un sit between
+times the reference (in fast mode less comp_null, where its own fast loop settles) at its fast or
+track rate through comp_range tanh(x / comp_range) into a correction limited to corr_limit, and the buffer's gain and output limits. up and un sit between
 the 100 kOhm loads and the 200 kOhm low-pass arms, whose capacitor is a short at the carrier. A
 static imbalance at the signal input, which the reference chops into a square, therefore keeps only
 mult_chop of the multiplier's conversion at up - un, while the baseband keeps all of it. The model
@@ -650,9 +651,7 @@ signal input.
 
 The model testbench measures every parameter at the corner, runs the model in Verilator, and
 compares it with the transistor channel on the gain at 20 fF and 100 Hz and on the acquisition of
-the null testbench's offsets. Its figures from ``signoff sim signoff/spanull.toml model --corner C``
-at each corner, run on the working tree of 2026-12-21 (front end drawn, at 14:15, 14:21 and
-14:27 UTC for tt, ss_cold and ff_hot):
+the null testbench's offsets. Its figures from the sign-off run of commit ecb1a2d:
 
 .. list-table::
    :header-rows: 1
@@ -690,33 +689,37 @@ at each corner, run on the working tree of 2026-12-21 (front end drawn, at 14:15
      - 0.1010
      - 0.1015
    * - comp_fast, comp_track, integrator rates (1/s)
-     - 55200, 4.02
-     - 42400, 3.60
-     - 70700, 4.46
+     - 55200, 3.52
+     - 42400, 3.50
+     - 70700, 3.81
+   * - comp_null, demodulated up - un where the fast loop settles (mV)
+     - -2.02
+     - -1.45
+     - -2.94
    * - comp_range, fast slew over comp_fast (V)
      - 0.304
      - 0.268
-     - 0.342
+     - 0.341
    * - corr_limit, smaller of the two corrections' ends (V)
      - 0.709
      - 0.473
      - 0.937
    * - comp_share, integrator's share of the capacitance on corp and corn
-     - 0.888
-     - 0.899
-     - 0.874
+     - 0.890
+     - 0.904
+     - 0.875
    * - corn_tau, corn's return (us)
-     - 9.15
-     - 11.27
-     - 7.22
+     - 9.16
+     - 11.29
+     - 7.23
    * - off_start, off_level, corp's level in power-down as correction (V)
-     - 0.190, -0.464
-     - -0.033, -0.548
-     - 0.523, -0.394
+     - 0.100, -0.589
+     - -0.118, -0.569
+     - 0.410, -0.592
    * - off_tau, its time constant in power-down (us)
-     - 55.2
-     - 87.3
-     - 36.6
+     - 71.4
+     - 91.1
+     - 52.6
    * - loop_sign (correction's effect, compensator)
      - -1 (+1, -1)
      - -1 (+1, -1)
@@ -724,15 +727,15 @@ at each corner, run on the working tree of 2026-12-21 (front end drawn, at 14:15
    * - Model at 20 fF, 100 Hz, read at the peak (V)
      - 0.4736
      - 0.4224
-     - 0.5319
-   * - Transistor channel at 20 fF, 100 Hz, read at the peak (V)
-     - 0.4735
-     - 0.4228
      - 0.5318
+   * - Transistor channel at 20 fF, 100 Hz, read at the peak (V)
+     - 0.4736
+     - 0.4230
+     - 0.5320
    * - gain_error_db
-     - 0.0015
-     - 0.0086
-     - 0.0019
+     - 0.0007
+     - 0.0111
+     - 0.0018
    * - band_high_hz
      - 2234
      - 1806
@@ -749,11 +752,17 @@ switching (``model_chop.sp``), over the tanh's slope mult_a / mult_vs. At tt 2 m
 9.07 V/V against a slope of 13.27 V/V. The third chain of the loop deck runs fast mode with zero
 high from 5 to 15 us. corp slews at 15.1 V/ms with corn attached and at 17.0 V/ms alone at tt,
 which gives comp_share, and corn lies 122 mV and 41 mV below its rest 1 and 11 us after zero
-falls, which gives corn_tau. In the fourth chain the bias stays off and zero rises at 1 us. corp
-lies -0.144, +0.169 and +0.321 V from corn's rest (taken with the bias on) at 5, 45 and 85 us at
-tt, and a first-order fit through the three gives off_start, off_level and off_tau. In the acquisition deck, where the bias comes on at 30 us, corp
-stood 0.076 V above corn's rest at that moment at tt and 0.181 V at ss_cold, where the fits give
-0.077 and 0.179 V (scratch runs of the acquisition deck that also saved corp and corn).
+falls, which gives corn_tau. A third chain of the chop deck closes the fast loop with no imbalance
+while the reference runs, and the demodulated up - un where it settles (mean over 150 to 200 us) is
+comp_null, -2.02 mV at tt. The model's fast drive runs on up - un less comp_null. In the fourth
+chain of the loop deck the bias stays off and zero rises at 1 us. corp lies -0.063, +0.136 and
++0.274 V from corn's rest (taken with the bias on) at 5, 31 and 57 us at tt, and a first-order fit
+through the three gives off_start, off_level and off_tau. The drift is not first-order, and a fit
+through 5, 45 and 85 us missed the level at which the acquisition deck's bias comes on, about
+30 us after zero rises, by about 30 mV. In a hand run of the acquisition deck at ff_hot on the
+circuits of commit 7693777 that also saved corp and corn, corp stood 25 mV above corn's rest at that
+moment, where the fit through 5, 31 and 57 us of the run above gives 20 mV and the earlier fit
+gave 51 mV.
 
 Both gain figures are the output over 100 us at the 20 fF cosine's peak, 0.75 ms after the carrier
 returns, less the output over the 10 us before it returns, read by the same lines
@@ -802,23 +811,23 @@ The acquisition times come in whole reference periods, so the figure moves in st
      - ss_cold
      - ff_hot
    * - acquire_model_us
-     - 60
+     - 70
      - 110
      - 60
    * - acquire_transistor_us
-     - 50
-     - 110
      - 70
+     - 110
+     - 60
    * - acquire_error_pct (row model_acquisition, at most 20)
-     - 20.0
      - 0.0
-     - 14.3
+     - 0.0
+     - 0.0
    * - Transistors' demodulated up - un per volt at the signal input
-     - 8.52
-     - 8.46
-     - 8.51
+     - 8.62
+     - 8.62
+     - 8.56
    * - Model's, mult_chop mult_a / mult_vs
-     - 9.07
+     - 9.06
      - 9.07
      - 9.02
 
@@ -837,75 +846,77 @@ The mean residual in each period from the rise of bias_en, in mV, from the same 
      - 60-70
      - 70-80
    * - tt, transistors
-     - 18.61
-     - 20.67
-     - 13.07
-     - 5.07
-     - 2.13
-     - 0.95
-     - 0.44
-     - 0.19
+     - 18.59
+     - 20.49
+     - 14.58
+     - 7.44
+     - 4.04
+     - 2.28
+     - 1.31
+     - 0.74
    * - tt, model
      - 20.00
      - 20.00
-     - 13.71
-     - 5.99
-     - 2.81
-     - 1.42
-     - 0.76
-     - 0.43
+     - 14.99
+     - 7.99
+     - 4.36
+     - 2.40
+     - 1.31
+     - 0.68
    * - ss_cold, transistors
-     - 19.39
-     - 20.95
-     - 18.18
-     - 13.33
-     - 9.41
-     - 6.56
-     - 4.55
-     - 3.15
+     - 19.24
+     - 20.67
+     - 19.62
+     - 15.88
+     - 11.78
+     - 8.41
+     - 5.91
+     - 4.12
    * - ss_cold, model
      - 20.00
      - 20.00
-     - 18.37
-     - 14.38
-     - 10.55
-     - 7.47
-     - 5.18
-     - 3.55
+     - 19.90
+     - 17.31
+     - 13.39
+     - 9.73
+     - 6.82
+     - 4.67
    * - ff_hot, transistors
-     - 18.75
-     - 20.43
-     - 6.68
-     - -2.62
-     - -3.00
-     - -2.09
-     - -1.32
-     - -0.84
+     - 18.69
+     - 20.33
+     - 8.48
+     - -0.39
+     - -1.49
+     - -1.20
+     - -0.82
+     - -0.57
    * - ff_hot, model
      - 20.00
      - 20.00
-     - 8.56
-     - -0.80
-     - -1.73
-     - -1.23
-     - -0.72
-     - -0.39
+     - 9.34
+     - 0.12
+     - -1.25
+     - -1.09
+     - -0.79
+     - -0.59
 
-The row is met at every corner, at tt exactly at its limit. At ss_cold the two stay within 1.2 mV
-of each other throughout. At tt the first period after zero falls agrees within 0.7 mV, but the
-model's residual then falls more slowly than the transistors' (a ratio of about 2.0 per period
-against 2.3). In a scratch run of the acquisition deck at tt that also saved corp and corn, the
-transistors' residual moved by about 0.105 mV per mV of corp - corn between 60 and 110 us (period
-means, corp - corn from -0.12 to -0.19 V), where the model keeps kc = 0.101 measured at zero. That
-curvature of the correction pair, the -20 mV on refp and the compensator's own offset, none of
-which the model carries, are the likely remaining terms. At ff_hot both overshoot, the transistors
-to -3.0 mV and the model to -1.7 mV.
+The row is met at every corner with no difference. The two agree within 0.4 mV in every period at
+tt and ff_hot, where both overshoot to about -1.3 to -1.5 mV after zero falls. At ss_cold the
+model's residual runs up to 1.6 mV above the transistors' while it falls and meets it by 110 us.
+In a scratch run of the acquisition deck at tt on earlier circuits that also saved corp and corn,
+the transistors' residual moved by about 0.105 mV per mV of corp - corn between 60 and 110 us
+(period means, corp - corn from -0.12 to -0.19 V), where the model keeps kc = 0.101 measured at
+zero. That curvature of the correction pair and the -20 mV on refp, which the model does not carry,
+are the likely remaining terms. The fast loop's own null it does carry (comp_null): the
+transistors' residual settles at -0.08, +0.20 and -0.24 mV at tt, ss_cold and ff_hot, and at
+ff_hot that null alone decides whether the overshoot reaches the 1 mV of the measure.
 
 The corp level that power-down leaves matters beyond this comparison. With the bias off and zero
-high, the operating point puts corp 0.64 V above corn's rest at tt (the fit over the first 85 us
-approaches 0.46 V), so after a long power-down the correction left at the release of zero works
-against the loop. In a scratch run of the model with off_start set to off_level (the tt parameters
-above) acquisition took 100 us against 60 us. This was not checked on the transistors.
+high, corp and corn drift up together, toward 0.59 V above corn's rest at tt in the fit over the
+first 60 us, so after a long power-down the correction left at the release of zero works against
+the loop. In a scratch run of the model with off_start set to off_level (the tt parameters of the
+run of commit e3a7dec) acquisition took 100 us against 60 us. This was not checked on the
+transistors.
 
 Record of the attempts on the row model_acquisition. Earlier runs on 2026-12-21, with the model
 converting a static imbalance at mult_a / mult_vs and corp and corn starting from corn's rest,
@@ -916,12 +927,15 @@ but no drift (runs at 13:53, 13:59 and 14:05 UTC on the working tree) the model 
 (20 %) at tt, 60 / 110 us (45.5 %) at ss_cold and 60 / 70 us (14.3 %) at ff_hot, because the
 model's corp and corn started at corn's rest while the transistors' stood 0.08 V above it at tt
 and 0.18 V at ss_cold.
-With the drift the figures are those of the table above. Once fe_gain was taken from the change
-between +1 and -1 fF, gain_error_db read 0.0016, 0.023 and 0.0019 dB in the runs without the
-drift and 0.0015, 0.0086 and 0.0019 dB in the runs above. The transistors' own acquisition time
-at ss_cold moved from 90 to 110 us between the earlier runs and these, while the drawn front end
-and the compensator were being changed in the same tree. The typical parameters of the sequencer
-testbench come from the tt run above.
+With the drift the model read 60 / 50 us (20 %), 110 / 110 us and 60 / 70 us (14.3 %) in the
+sign-off run of commit e3a7dec. Once fe_gain was taken from the change between +1 and -1 fF,
+gain_error_db read 0.0016, 0.023 and 0.0019 dB in the runs without the drift and 0.0015, 0.0086
+and 0.0019 dB with it. The transistors' own acquisition time at ss_cold moved from 90 to 110 us
+between the earlier runs and these, while the drawn front end and the compensator were being
+changed in the same tree. After the track core was mended the row failed at ff_hot (40 / 60 us);
+the drift's fit over its first 60 us and comp_null gave the table above (design failures, section
+Track loop with the reference running). The typical parameters of the sequencer testbench come from
+the tt run above.
 
 ``make model-record`` also records the model alone over the band and over full scale. In its runs
 on the tree of commit fa91633 the gain

@@ -181,11 +181,13 @@ Channel testbenches
        correction stops. A third chain in the same deck runs fast mode for 10 us with zero still
        high and reads corp's slew before and after zero falls, and corn's distance from its rest
        at 1 and 11 us after the release. A fourth stays in power-down with zero rising at 1 us and
-       reads corp against corn's rest at 5, 45 and 85 us, for a first-order fit of its drift.
+       reads corp against corn's rest at 5, 31 and 57 us, for a first-order fit of its drift.
        ``model_multiplier.sp`` chops 5 and 31 mV of carrier at
        the signal pair and reads the mean of up - un once the low-pass has settled.
        ``model_chop.sp`` holds 2 mV of each sign at the signal pair with the reference switching
-       and reads half the difference of the two demodulated means of up - un over 150 to 200 us.
+       and reads half the difference of the two demodulated means of up - un over 150 to 200 us;
+       a third chain closes the fast loop with no imbalance and reads its demodulated up - un over
+       the same time (comp_null).
        ``model_channel.sp`` is the gain testbench's channel at Cp = 0 and writes its output.
        ``model_acquire.sp`` is the null
        testbench's channel from enable at acq = 0 with its offsets and a 2 mV step at 240 us, and

@@ -13,13 +13,13 @@ proc slurp {path} {
     return $text
 }
 
-# row names by their description, from the limits that a configuration includes
+# row names by their description, from the limits that a configuration includes and its own rows
 proc rows_of {config} {
     global root
     set text [slurp [file join $root $config]]
     if {![regexp -line {^include = "([^"]+)"} $text -> limits]} { error "$config includes no limits" }
     set names [dict create]
-    foreach block [lrange [split [slurp [file join $root $limits]] "\["] 1 end] {
+    foreach block [lrange [split "[slurp [file join $root $limits]]\n$text" "\["] 1 end] {
         if {[regexp {^\[spec\]\]} "\[$block"] && [regexp -line {^name = "([^"]+)"} $block -> name] \
                 && [regexp -line {^about = "([^"]+)"} $block -> about]} {
             dict set names $about $name

@@ -51,7 +51,7 @@ and both capacitor pairs (feedback and input common-mode injection) are common-c
 ## Results
 
 <!-- results begin -->
-From `make test` (`signoff run` on each configuration) at commit 861f96d, finished 2026-12-21 16:08 UTC. Verdicts: spanull PASS, spanull_compensator PASS, spanull_frontend PASS, spanull_multiplier PASS.
+From `make test` (`signoff run` on each configuration) at commit ecb1a2d, finished 2026-12-22 03:04 UTC. Verdicts: spanull PASS, spanull_compensator PASS, spanull_frontend PASS, spanull_multiplier PASS.
 
 "Extracted blocks" marks a figure simulated with the drawn front end, multiplier and compensator extracted from their layouts (Magic's extraction with each device's fingers merged); in the channel's testbenches the bias and the buffer are hand-written schematics with estimated wire loads, which signoff's own status column calls "schematic". "Bias schematic and RTL" marks the watchdog's testbench, the bias block's schematic with the sequencer's RTL co-simulated. "Model" marks a figure of the real-number model, whose parameters the same run measured on the transistors. Open items are listed in `signoff/pending`.
 
@@ -59,53 +59,54 @@ From `make test` (`signoff run` on each configuration) at commit 861f96d, finish
 
 | Row | Limit | Worst | Unit | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Gain change between Cp of 0 and 3 pF, whole channel with the extracted core | at most 1 | 0.043296 | dB | ff_hot | extracted blocks | met on the schematic |
-| Output offset from mid-supply after calibration, mean plus three sigma over mismatch | at least -15, at most 15 | 14.359 | mV | ss_cold, 3sigma of 30 samples | extracted blocks | met on the schematic |
+| Gain change between Cp of 0 and 3 pF, whole channel with the extracted core | at most 1 | 0.04326 | dB | ff_hot | extracted blocks | met on the schematic |
+| Output offset from mid-supply after calibration, mean plus three sigma over mismatch | at least -15, at most 15 | 14.084 | mV | ss_cold, 3sigma of 30 samples | extracted blocks | met on the schematic |
 | Enable to ready, +-20 fF at 10 Hz until the carrier is restored, output within 5 mV of final | at most 1000 | 475.01 | us | ss_cold | extracted blocks | met on the schematic |
-| Equivalent input noise over 10 Hz to 1 kHz, Cp = 3 pF (estimate from .noise) | at most 10 | 3.6177 | aF | ss_cold | extracted blocks | met on the schematic |
+| Equivalent input noise over 10 Hz to 1 kHz, Cp = 3 pF (estimate from .noise) | at most 10 | 3.6168 | aF | ss_cold | extracted blocks | met on the schematic |
 | Buffer output headroom to the upper rail into 10 kOhm and 20 pF at 1.62 V | at most 200 | 37.444 | mV | ss_cold vdd=1.62 | schematic | met on the schematic |
 | Buffer output headroom to the lower rail into 10 kOhm and 20 pF at 1.62 V | at most 200 | 9.1891 | mV | ff_hot vdd=1.62 | schematic | met on the schematic |
-| Active supply current | at most 440 | 263.28 | uA | tt | extracted blocks | met on the schematic |
-| Power-down supply current | at most 2 | 0.073819 | uA | ff_hot | extracted blocks | met on the schematic |
+| Active supply current | at most 440 | 263.29 | uA | tt | extracted blocks | met on the schematic |
+| Power-down supply current | at most 2 | 0.073843 | uA | ff_hot | extracted blocks | met on the schematic |
 | Enable to ready, stretch goal | at most 500 | 475.01 | us | ss_cold | extracted blocks | met on the schematic (stretch) |
-| Equivalent input noise, stretch goal | at most 5 | 3.6177 | aF | ss_cold | extracted blocks | met on the schematic (stretch) |
-| Output amplitude at 20 fF and 100 Hz, Cp of 0 and 3 pF, typical corner | at least 0.45, at most 0.55 | 0.47143 | V | tt | extracted blocks | met on the schematic |
-| Output amplitude at 20 fF and 100 Hz, Cp of 0 and 3 pF | at least 0.4, at most 0.6 | 0.4212 | V | ss_cold | extracted blocks | met on the schematic |
-| Imbalance left at the multiplier signal input after calibration, with +20 mV injected there and -20 mV on its reference | at least -1, at most 1 | -0.2866 | mV | ff_hot | extracted blocks | met on the schematic |
+| Equivalent input noise, stretch goal | at most 5 | 3.6168 | aF | ss_cold | extracted blocks | met on the schematic (stretch) |
+| Output amplitude at 20 fF and 100 Hz, Cp of 0 and 3 pF, typical corner | at least 0.45, at most 0.55 | 0.47153 | V | tt | extracted blocks | met on the schematic |
+| Output amplitude at 20 fF and 100 Hz, Cp of 0 and 3 pF | at least 0.4, at most 0.6 | 0.42131 | V | ss_cold | extracted blocks | met on the schematic |
+| Imbalance left at the multiplier signal input after calibration, with +20 mV injected there and -20 mV on its reference | at least -1, at most 1 | -0.27999 | mV | ff_hot | extracted blocks | met on the schematic |
 | Lower -3 dB edge of the output (model) | at most 10 | 0.01 | Hz | tt | model | met on the schematic |
 | Upper -3 dB edge of the output (model) | at least 1000 | 1805.8 | Hz | ss_cold | model | met on the schematic |
-| High-pass corner of the compensation loop in track mode | at most 2 | 0.94273 | Hz | ff_hot | extracted blocks | met on the schematic |
-| Phase margin of the charge amplifier loop, Cp of 0 and 3 pF | at least 45 | 81.384 | deg | ff_hot | extracted blocks | met on the schematic |
+| High-pass corner of the compensation loop in track mode | at most 2 | 0.86789 | Hz | ff_hot | extracted blocks | met on the schematic |
+| Phase margin of the charge amplifier loop, Cp of 0 and 3 pF | at least 45 | 81.382 | deg | ff_hot | extracted blocks | met on the schematic |
 | Phase margin of the front-end output and input common-mode loops | at least 45 | 58.469 | deg | ff_hot | extracted blocks | met on the schematic |
-| Phase margin of the offset compensation loop, fast-acquire and track | at least 45 | 83.939 | deg | ff_hot | extracted blocks | met on the schematic |
+| Phase margin of the offset compensation loop, fast-acquire and track | at least 45 | 83.925 | deg | ff_hot | extracted blocks | met on the schematic |
 | Phase margin of the output buffer with 10 kOhm and 20 pF | at least 45 | 68.819 | deg | ff_hot | schematic | met on the schematic |
 | Enable to bias current within 5% of final, constant-gm bias with start-up | at most 20 | 9.32 | us | ss_cold | schematic | met on the schematic |
-| Demodulated gain at 100 Hz, model against transistors | at most 0.5 | 0.00861 | dB | ss_cold | model and extracted blocks | met on the schematic |
+| Demodulated gain at 100 Hz, model against transistors | at most 0.5 | 0.011112 | dB | ss_cold | model and extracted blocks | met on the schematic |
 | Self-checking sequencer bench around the channel model, failures | at most 0 | 0 |  | tt | RTL in Icarus | met |
 | Sequencer outputs unknown after reset, in Icarus | at most 0 | 0 |  | tt | RTL in Icarus | met |
 | Routing, DRC and antenna violations of the sequencer through the stock OpenROAD flow | at most 0 | 0 |  | tt | routed layout | met |
 | Worst setup and hold slack of the sequencer at the slow and fast corners with 5% derate | at least 0 | 0.1617 | ns | tt | routed layout | met |
-| Ready falls after the last reference edge, reference stopped low and stopped high | at most 5 | 2.8644 | periods | ss_cold |  | met on the schematic |
-| Ready falls while the reference runs, at 0 and 70 C and 1.62 and 1.98 V | at most 0 | 0 |  | tt temp=0 vdd=1.62 |  | met on the schematic |
-| Time from acquisition start to a residual within 1 mV at the signal input, model against transistors | at most 20 | 20 | % | tt |  | met on the schematic |
+| High-pass corner of the compensation loop in track mode with the reference running, negative feedback | at least 0, at most 2 | 0.394 | Hz | tt | extracted blocks | met on the schematic |
+| Ready falls after the last reference edge, reference stopped low and stopped high | at most 5 | 2.8644 | periods | ss_cold | bias schematic and RTL | met on the schematic |
+| Ready falls while the reference runs, at 0 and 70 C and 1.62 and 1.98 V | at most 0 | 0 |  | tt temp=0 vdd=1.62 | bias schematic and RTL | met on the schematic |
+| Time from acquisition start to a residual within 1 mV at the signal input, model against transistors | at most 20 | 0 | % | tt | model and extracted blocks | met on the schematic |
 
 ### spanull_compensator (PASS)
 
 | Row | Limit | Worst | Unit | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Phase margin of the offset compensation loop, fast-acquire and track, compensator extracted | at least 45 | 83.713 | deg | ff_hot | extracted blocks | met |
+| Phase margin of the offset compensation loop, fast-acquire and track, compensator extracted | at least 45 | 83.698 | deg | ff_hot | extracted blocks | met |
 
 ### spanull_frontend (PASS)
 
 | Row | Limit | Worst | Unit | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Phase margin of the charge amplifier loop, Cp of 0 and 3 pF, front end extracted | at least 45 | 80.662 | deg | ff_hot | extracted blocks | met |
+| Phase margin of the charge amplifier loop, Cp of 0 and 3 pF, front end extracted | at least 45 | 80.661 | deg | ff_hot | extracted blocks | met |
 
 ### spanull_multiplier (PASS)
 
 | Row | Limit | Worst | Unit | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Imbalance left at the multiplier signal input after calibration, +20 mV injected there and -20 mV on its reference, multiplier extracted | at least -1, at most 1 | -0.23546 | mV | ff_hot | extracted blocks | met |
+| Imbalance left at the multiplier signal input after calibration, +20 mV injected there and -20 mV on its reference, multiplier extracted | at least -1, at most 1 | -0.22787 | mV | ff_hot | extracted blocks | met |
 
 <!-- results end -->
 
