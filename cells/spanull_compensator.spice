@@ -25,7 +25,7 @@ xmpt1 tp1 ib_comp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=
 xmpt2 tp2 ib_comp tp1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ second of the series
 xmpt3 tp3 ib_comp tp2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ third of the series
 xmpt4 tn ib_comp tp3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fourth of the series
-xmntd tn tn vss vss sky130_fd_pr__nfet_01v8 w=22 l=2 nf=1 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ wide diode, 12 nA
+xmntd tn tn vss vss sky130_fd_pr__nfet_01v8 w=22 l=2 nf=1 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ wide diode, 12 nA; the tail and the bleeds take fixed fractions of it
 xmnt tailt tn vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 6 nA, settles the quad source that the reference turns on within 1.5 us
 
 * fast core
@@ -74,7 +74,7 @@ xmqtb2 yt un cbt vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.5
 * The outputs copy 1/256 of the quad's currents (32 unit fingers against eight units in series), so
 * the loop keeps its corner below 2 Hz while the quad runs on nA.
 xmpxt xt xt vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=2 nf=32 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 32 unit fingers
-xmpx1 px1 xt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, eight in series
+xmpx1 px1 xt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, eight in series give 32 um2 for the match of the x and y outputs
 xmpx2 px2 xt px1 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the series
 xmpx3 px3 xt px2 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the series
 xmpx4 px4 xt px3 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the series
@@ -93,10 +93,10 @@ xmpy7 py7 yt py6 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.5
 xmpy8 ndt yt py7 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to mpx8
 * The sink is a cascode of the same units, so its lower three see the diode's drain voltage over the
 * whole correction window. Without the cascode its current ran 3 % above the diode's at ff_hot.
-xmnd1 nd1 ndl vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, three in series
+xmnd1 nd1 ndl vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long unit, three in series give 24 um2 for the sink's match
 xmnd2 nd2 ndl nd1 vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the series
 xmnd3 ndl ndl nd2 vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the series, diode
-xmnd4 ndt ndt ndl vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, cascode diode
+xmnd4 ndt ndt ndl vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, diode on top of the three, which biases the cascode
 xmno1 no1 ndl vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to mnd1
 xmno2 no2 ndl no1 vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to mnd2
 xmno3 no3 ndl no2 vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to mnd3

@@ -422,7 +422,9 @@ levels without overdrive.
 
 ``make dr8`` (working tree of 2026-12-22, the compensator's schematic): the fast branch's leakage
 into corp in track mode is below 3e-15 of the track output current at every corner, against the
-tenth that the plan allows, because the switch next to corp sees only corp - corn.
+tenth that the plan allows, because the switch next to corp sees only corp - corn, which the deck's
+closed loop leaves at a few mV. The deck does not show the leakage with a correction of tenths of
+a volt across that switch.
 
 ``make dr9`` (final circuits, core extracted): 1 mV at 100 Hz at a signal-pair gate leaves 5.4 uV
 at 100 Hz at the output, 45.4 dB below the tone at the gate and 73.5 dB below what the

@@ -237,7 +237,9 @@ pair's gate gave 71.4 degrees against the testbench's 73.6 degrees at tt.
        compensator drives into it is averaged from 2.5 to 3 ms, after the track core has settled.
        The transconductance over the capacitance on corp (from a 100 Hz small-signal run) gives the
        corner, positive for negative feedback. gmin and abstol are 1 fA, so that the currents
-       resolve. track_null_mv is where corp would settle, relative to corn.
+       resolve. track_null_mv is where corp would settle, relative to corn. The row track_running
+       takes 0.1 to 2 Hz: below 0.1 Hz a pA of error at corp moves the null by more than 1 mV at the
+       signal input.
      - track_running_hz, track_gm_pa_v, into_corp_pa, track_null_mv, corp_pf
    * - buffer_loop
      - Bias and buffer into 10 kOhm and 20 pF.
