@@ -393,8 +393,8 @@ run measured at each corner.
      - deg
      - extracted blocks
 
-The table comes from ``make test`` at commit ecb1a2d (2026-12-22 03:04 UTC), in which every
-configuration ended SIGNOFF PASS. The track corner is read with the reference running (comp_track
+The table comes from ``make test`` at commit 815e8af (2026-12-22 03:30 UTC), in which every
+configuration ended SIGNOFF PASS; the run of commit ecb1a2d gave the same figures. The track corner is read with the reference running (comp_track
 testbench); with the reference held, the same loop's small-signal corner reads 0.79 to 0.87 Hz
 (comp_loop). Typical is tt; min and max are taken over the three corners and,
 for the offset, over the 30 mismatch samples at each (mean less and plus three sigma). The ready

@@ -287,8 +287,8 @@ code keeps between that point and the end of fast mode at ss_cold:
 The table above is from the circuits before the correction reference ``corn`` was decoupled
 (see Noise). In the sign-off run of commit bfbbb86 the ready testbench at acq = 3 read
 residual_settled_us of 65 us at tt, 115 us at ss_cold and 85 us at ff_hot; in the sign-off run of
-commit e3a7dec, with 12.6 pF on corn, it read 75, 135 and 95 us, and in that of commit ecb1a2d (the
-README's table), with the track core of the section below, it reads 95, 135 and 85 us. Fast mode ends
+commit e3a7dec, with 12.6 pF on corn, it read 75, 135 and 95 us, and in those of commits ecb1a2d and
+815e8af (the README's table), with the track core of the section below, it reads 95, 135 and 85 us. Fast mode ends
 at times set by the sequencer alone, so the margin at ss_cold is now 50 us for acq = 0 (70 us before)
 and grows by 40 us a code. The acquisition count N = 16 + 4 acq was chosen so that every code keeps
 at least two fast time constants (about 55 us) at ss_cold; acq = 0 no longer does, which is design
@@ -319,8 +319,8 @@ at corn, so that neither the sink's drain voltage nor the fast branch's leakage 
 
 The comp_track testbench holds corp 10 mV either side of corn with the reference running and reads
 the current that the compensator drives into it after 2.5 ms. comp_loop finds the same loop's
-corner with the reference held high or low. With the compensator extracted, in the sign-off run of
-commit ecb1a2d:
+corner with the reference held high or low. With the compensator extracted, in the sign-off runs of
+commits ecb1a2d and 815e8af (the same figures):
 
 .. list-table::
    :header-rows: 1
@@ -653,7 +653,8 @@ signal input.
 
 The model testbench measures every parameter at the corner, runs the model in Verilator, and
 compares it with the transistor channel on the gain at 20 fF and 100 Hz and on the acquisition of
-the null testbench's offsets. Its figures from the sign-off run of commit ecb1a2d:
+the null testbench's offsets. Its figures from the sign-off runs of commits ecb1a2d and 815e8af (the
+same figures):
 
 .. list-table::
    :header-rows: 1

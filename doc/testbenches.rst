@@ -114,7 +114,7 @@ against a 2 uA limit. With the reference stopped it moved by 15 pA.
 The sign-off runs of commits 781e194 and bfbbb86, which changed only comments and docs, took 1594 s
 and 1544 s on the same machine. Their figures equal those of the a70a3ad run, except cp_gain_change
 at ff_hot in the 781e194 run (0.045103 against 0.045102 dB), so the runs are not bit-for-bit
-repeatable. The README's table and the datasheet's come from the bfbbb86 run.
+repeatable. The README's table and the datasheet's each name the run that they come from.
 
 Channel testbenches
 -------------------

@@ -51,7 +51,7 @@ and both capacitor pairs (feedback and input common-mode injection) are common-c
 ## Results
 
 <!-- results begin -->
-From `make test` (`signoff run` on each configuration) at commit ecb1a2d, finished 2026-12-22 03:04 UTC. Verdicts: spanull PASS, spanull_compensator PASS, spanull_frontend PASS, spanull_multiplier PASS.
+From `make test` (`signoff run` on each configuration) at commit 815e8af, finished 2026-12-22 03:30 UTC. Verdicts: spanull PASS, spanull_compensator PASS, spanull_frontend PASS, spanull_multiplier PASS.
 
 "Extracted blocks" marks a figure simulated with the drawn front end, multiplier and compensator extracted from their layouts (Magic's extraction with each device's fingers merged); in the channel's testbenches the bias and the buffer are hand-written schematics with estimated wire loads, which signoff's own status column calls "schematic". "Bias schematic and RTL" marks the watchdog's testbench, the bias block's schematic with the sequencer's RTL co-simulated. "Model" marks a figure of the real-number model, whose parameters the same run measured on the transistors. Open items are listed in `signoff/pending`.
 
@@ -85,7 +85,7 @@ From `make test` (`signoff run` on each configuration) at commit ecb1a2d, finish
 | Sequencer outputs unknown after reset, in Icarus | at most 0 | 0 |  | tt | RTL in Icarus | met |
 | Routing, DRC and antenna violations of the sequencer through the stock OpenROAD flow | at most 0 | 0 |  | tt | routed layout | met |
 | Worst setup and hold slack of the sequencer at the slow and fast corners with 5% derate | at least 0 | 0.1617 | ns | tt | routed layout | met |
-| High-pass corner of the compensation loop in track mode with the reference running, negative feedback | at least 0, at most 2 | 0.394 | Hz | tt | extracted blocks | met on the schematic |
+| High-pass corner of the compensation loop in track mode with the reference running, negative feedback | at least 0.1, at most 2 | 0.394 | Hz | tt | extracted blocks | met on the schematic |
 | Ready falls after the last reference edge, reference stopped low and stopped high | at most 5 | 2.8644 | periods | ss_cold | bias schematic and RTL | met on the schematic |
 | Ready falls while the reference runs, at 0 and 70 C and 1.62 and 1.98 V | at most 0 | 0 |  | tt temp=0 vdd=1.62 | bias schematic and RTL | met on the schematic |
 | Time from acquisition start to a residual within 1 mV at the signal input, model against transistors | at most 20 | 0 | % | tt | model and extracted blocks | met on the schematic |
